@@ -1,0 +1,26 @@
+from .errors import MeasureError
+from .waveform import (
+    amplitude,
+    crossings,
+    frequency,
+    period_amplitudes,
+    settle_and_overshoot,
+    thd,
+    time_mean,
+    worst,
+)
+from .wrdata import read_wrdata, signal
+
+__all__ = [
+    "MeasureError",
+    "amplitude",
+    "crossings",
+    "frequency",
+    "period_amplitudes",
+    "read_wrdata",
+    "settle_and_overshoot",
+    "signal",
+    "thd",
+    "time_mean",
+    "worst",
+]

@@ -1,0 +1,2 @@
+class MeasureError(ValueError):
+    """A waveform or argument that no figure can be measured from."""
