@@ -39,6 +39,9 @@ def _parser():
     parser.add_argument("--t-start", type=spice_number, help="start of the measured window (s)")
     parser.add_argument("--t-enable", type=spice_number, help="enable time for startup (s)")
     parser.add_argument("--target", type=spice_number, help="target frequency for freqerr (Hz)")
+    parser.add_argument("--after", help="vector whose first rise past --after-level starts the window, e.g. v(donev)")
+    parser.add_argument("--after-level", type=spice_number, default=0.6, help="level for --after (V)")
+    parser.add_argument("--after-delay", type=spice_number, default=0.0, help="time added after that rise (s)")
     parser.add_argument("--name", help="figure name to print")
     parser.add_argument("--scale", type=spice_number, default=1.0, help="factor applied to the signal")
     parser.add_argument("--negate", action="store_true", help="invert the signal, e.g. a supply source current")
@@ -60,6 +63,14 @@ def _figures(args):
     t = data["time"]
     x = signal(data, args.signal) * args.scale * (-1 if args.negate else 1)
     name = args.name or DEFAULT_NAMES.get(args.figure)
+
+    if args.after:
+        gate = signal(data, args.after)
+        above = gate > args.after_level
+        if not above.any():
+            raise MeasureError(f"{args.after} never rises above {args.after_level:g}")
+        t_after = t[above.argmax()] + args.after_delay
+        args.t_start = t_after if args.t_start is None else max(args.t_start, t_after)
 
     if args.figure == "freq":
         return [(name, frequency(t, x, args.t_start, args.min_periods))]

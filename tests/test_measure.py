@@ -551,3 +551,26 @@ def test_time_mean_on_an_uneven_grid():
     x = np.array([0.0, 1.0, 1.0, 0.0])
     assert time_mean(t, x) == pytest.approx(3.0 / 4.0)
     assert time_mean(t, x, t_start=1.0) == pytest.approx(2.5 / 3.0)
+
+
+def test_cli_window_after_done(capsys, tmp_path):
+    # 450 kHz until done rises at 30 us, 500 kHz after it
+    t = np.linspace(0, 80e-6, 40001)
+    t_done = 30e-6
+    rate = np.where(t < t_done, 450e3, 500e3)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(rate[1:] * np.diff(t))))
+    done = np.where(t < t_done, 0.0, 1.2)
+    path = write_wrdata(tmp_path / "loop.txt", t, {"v(outp)": 0.125 * np.sin(phase), "v(donev)": done},
+                        singlescale=True, vecnames=True)
+    argv = ["freqerr", path, "--signal", "v(outp)", "--target", "500k", "--after", "v(donev)"]
+
+    code, figures, _ = run_cli(capsys, *argv, "--after-delay", "2u")
+    assert code == 0 and figures["freq_error_pct"] == pytest.approx(0, abs=0.02)
+
+    code, figures, _ = run_cli(capsys, *argv[:-2], "--t-start", "0")
+    assert code == 0 and figures["freq_error_pct"] < -3
+
+    flat = write_wrdata(tmp_path / "flat.txt", t, {"v(outp)": 0.125 * np.sin(phase), "v(donev)": 0 * t},
+                        singlescale=True, vecnames=True)
+    code, _, err = run_cli(capsys, "freqerr", flat, "--signal", "v(outp)", "--target", "500k", "--after", "v(donev)")
+    assert code == 1 and "never rises" in err

@@ -1,0 +1,50 @@
+Maara-Tone whole loop: macro, trim search in d_cosim, 16 MHz clock
+.include ../spice/osc_core.sp
+.include ../spice/maaratone.sp
+
+* SUPPLY AND REFERENCES
+Vdd vdd 0 {vdd}
+Vcm vcmi 0 0.8
+Rcm vcmi vcm 10k
+Vamp vampi 0 0.925
+Ramp vampi vamp 10k
+
+* CONTROL
+* reset released at 1 us, en at 2 us, start 50 us after en
+Vrst rst_s 0 pwl(0 0 1u 0 1.005u {vdd})
+Rrst rst_s rst 100
+Ven en_s 0 pwl(0 0 2u 0 2.02u {vdd})
+Ren en_s en 1k
+Vstart start_s 0 pwl(0 0 52u 0 52.005u {vdd})
+Rstart start_s start 100
+Vclk clk_s 0 pulse(0 {vdd} 0 3n 3n 28.25n 62.5n)
+Rclk clk_s clk 100
+
+* MACRO
+Xdut outp outn vcm vamp en c0 c1 c2 c3 c4 c5 c6 osc vdd 0 maaratone
+Clp outp 0 0.5p
+Cln outn 0 0.5p
+Ikick outp outn pulse(0 1u 2.1u 5n 5n 10n 1)
+
+* TRIM LOGIC
+aadc [osc clk rst en start] [osc_d clk_d rst_d en_d start_d] adc
+.model adc adc_bridge in_low=0.6 in_high=0.6 rise_delay=100p fall_delay=100p
+adut [osc_d start_d en_d rst_d clk_d] [fail_d done_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] null dut
+.model dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/trim_ctrl_cosim.vvp"] delay=100p
+adac [c0_d c1_d c2_d c3_d c4_d c5_d c6_d done_d fail_d] [c0 c1 c2 c3 c4 c5 c6 donev failv] dac
+.model dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n
+Bcode codev 0 V=(v(c0)+2*v(c1)+4*v(c2)+8*v(c3)+16*v(c4)+32*v(c5)+64*v(c6))/{vdd}
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(donev) v(failv) v(codev)
+tran 20n 900u
+meas tran code find v(codev) at=899u
+meas tran done find v(donev) at=899u
+meas tran fail find v(failv) at=899u
+set wr_vecnames
+set wr_singlescale
+linearize v(outp) v(outn) v(donev)
+wrdata loop.txt v(outp) v(outn) v(donev)
+.endc
+.end
