@@ -1,4 +1,4 @@
-Maara-Tone whole loop: macro, trim search in d_cosim, 16 MHz clock
+Maara-Tone whole loop: macro and trim search in d_cosim
 .include ../spice/osc_core.sp
 .include ../spice/maaratone.sp
 
@@ -17,8 +17,6 @@ Ven en_s 0 pwl(0 0 2u 0 2.02u {vdd})
 Ren en_s en 1k
 Vstart start_s 0 pwl(0 0 52u 0 52.005u {vdd})
 Rstart start_s start 100
-Vclk clk_s 0 pulse(0 {vdd} 0 3n 3n 28.25n 62.5n)
-Rclk clk_s clk 100
 
 * MACRO
 Xdut outp outn vcm vamp en c0 c1 c2 c3 c4 c5 c6 osc vdd 0 maaratone
@@ -27,7 +25,12 @@ Cln outn 0 0.5p
 Ikick outp outn pulse(0 1u 2.1u 5n 5n 10n 1)
 
 * TRIM LOGIC
-aadc [osc clk rst en start] [osc_d clk_d rst_d en_d start_d] adc
+* The 16 MHz clock reaches only trim_ctrl, so it is a digital oscillator with 1 ns edges. An
+* analog clock through a bridge tripled the run time, past the loop bench's 15-minute bound.
+Vclkctl clkctl 0 1
+aclk clkctl clk_d clock
+.model clock d_osc(cntl_array=[0 2] freq_array=[16e6 16e6] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n)
+aadc [osc rst en start] [osc_d rst_d en_d start_d] adc
 .model adc adc_bridge in_low=0.6 in_high=0.6 rise_delay=100p fall_delay=100p
 adut [osc_d start_d en_d rst_d clk_d] [fail_d done_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] null dut
 .model dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/trim_ctrl_cosim.vvp"] delay=100p

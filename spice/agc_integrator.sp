@@ -4,7 +4,7 @@
 * REFERENCES
 * vref biases the steering pair; the ibias pin sits I*Rx above it, and the clamp holds vctl there,
 * which sets the start value of the steering
-XRx ibias vref vss rppd w=1u l=30u b=0
+XRx ibias vref vss rppd w=1u l=15u b=0
 XMref vref vref vss vss sg13_lv_nmos w=10u l=4u ng=1 as=1.7p ad=1.7p ps=20.68u pd=20.68u
 
 * INTEGRATOR TAIL
@@ -14,9 +14,9 @@ XMpd ptd ptd vdd vdd sg13_lv_pmos w=2u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMpt ts ptd vdd vdd sg13_lv_pmos w=2u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * INTEGRATOR PAIR
-* pk is the noninverting input: a large amplitude lifts vctl and moves current from gm4 to gm3
-XMi1 d1 pk ts vdd sg13_lv_pmos w=10u l=10u ng=1 as=1.7p ad=1.7p ps=20.68u pd=20.68u
-XMi2 vctl rep ts vdd sg13_lv_pmos w=10u l=10u ng=1 as=1.7p ad=1.7p ps=20.68u pd=20.68u
+* pk is the inverting input: a large amplitude lowers vctl and moves current from gm4 to gm3
+XMi1 d1 rep ts vdd sg13_lv_pmos w=10u l=10u ng=1 as=1.7p ad=1.7p ps=20.68u pd=20.68u
+XMi2 vctl pk ts vdd sg13_lv_pmos w=10u l=10u ng=1 as=1.7p ad=1.7p ps=20.68u pd=20.68u
 XMl1 d1 d1 vss vss sg13_lv_nmos w=4u l=10u ng=1 as=0.68p ad=0.68p ps=8.68u pd=8.68u
 XMl2 vctl d1 vss vss sg13_lv_nmos w=4u l=10u ng=1 as=0.68p ad=0.68p ps=8.68u pd=8.68u
 
@@ -27,8 +27,8 @@ XCr vctl vss cap_cmim w=36.5u l=36.5u
 
 * STEERING PAIR
 * bulk tied to the common source to keep the source low at 1.08 V
-XMs3 igm3 vref ibagc ibagc sg13_lv_pmos w=40u l=1u ng=4 as=3.4p ad=5.1p ps=43.4u pd=45.1u
-XMs4 igm4 vctl ibagc ibagc sg13_lv_pmos w=40u l=1u ng=4 as=3.4p ad=5.1p ps=43.4u pd=45.1u
+XMs3 igm3 vctl ibagc ibagc sg13_lv_pmos w=40u l=1u ng=4 as=3.4p ad=5.1p ps=43.4u pd=45.1u
+XMs4 igm4 vref ibagc ibagc sg13_lv_pmos w=40u l=1u ng=4 as=3.4p ad=5.1p ps=43.4u pd=45.1u
 
 * RELEASE COMPARATOR
 * pk above rep for the first time ends the clamp
@@ -42,6 +42,9 @@ XMcl2 cout cd1 vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 * second stage against half the tail current, so a few mV of pk above rep reach logic levels
 XMg2n coutb cout vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMg2p coutb cpd vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* weak pull-up holds coutb high until the comparator is biased, so the clamp cannot release
+* while the bias is still starting after en
+XMpu coutb vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * CLAMP LATCH
 * q high holds the clamp; en low sets it and the capacitors set it at power-up

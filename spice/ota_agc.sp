@@ -22,9 +22,10 @@ XMinp outn gp sp vss sg13_lv_nmos w=10u l=1u ng=1 as=1.7p ad=1.7p ps=20.68u pd=2
 XMinn outp gn sn vss sg13_lv_nmos w=10u l=1u ng=1 as=1.7p ad=1.7p ps=20.68u pd=20.68u
 
 * DEGENERATION
-* 2 x 30k keeps the cell linear over 250 mV while Gm still grows with the steered current
-XRdega sp smid vss rppd w=1u l=117u b=0
-XRdegb smid sn vss rppd w=1u l=117u b=0
+* 2 x 90k keeps each cell linear to a few tenths of its tail current at 125 mV per side, so
+* the harmonics of gm3 and gm4 stay small while their difference cancels the losses near balance
+XRdega sp smid vss rppd w=1u l=350u b=0
+XRdegb smid sn vss rppd w=1u l=350u b=0
 
 * LOADS
 * fixed part carries the tail and the shift current (6.25 uA in all with the CMFB part)

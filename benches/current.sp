@@ -1,0 +1,29 @@
+Maara-Tone supply current, oscillating and settled at code 64
+.include ../spice/osc_core.sp
+.include ../spice/maaratone.sp
+
+* SUPPLY AND REFERENCES
+Vdd vdd 0 {vdd}
+Vcm vcmi 0 0.8
+Rcm vcmi vcm 10k
+Vamp vampi 0 0.925
+Ramp vampi vamp 10k
+Ven eni 0 pwl(0 0 1u 0 1.02u {vdd})
+Ren eni en 1k
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+
+Xdut outp outn vcm vamp en lo lo lo lo lo lo hi osc vdd 0 maaratone
+Clp outp 0 0.5p
+Cln outn 0 0.5p
+Cosc osc 0 20f
+
+.control
+set num_threads=1
+save v(outp) i(vdd)
+tran 20n 200u
+meas tran idd avg i(vdd) from=150u to=200u
+let idd_ua = -idd*1e6
+print idd_ua
+.endc
+.end

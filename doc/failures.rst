@@ -1,0 +1,39 @@
+Design failures
+===============
+
+Each entry is a failure met while the first-cut circuit was brought up at the typical corner, with its cause and the fix that went in.
+
+Tail output resistance in parallel with the degeneration
+--------------------------------------------------------
+
+- Seen: gm1 measured 29.3 uS with 69.5 kOhm of rppd, above the 2/R = 28.8 uS that a degenerated pair can reach (ota DC sweep at tt).
+- Cause: the two tail sources (L = 2 um) carry the signal current through their output resistance, which sits in parallel with the degeneration resistor. It made a fifth of Gm depend on the tail's output resistance rather than on rppd.
+- Fix: tails and their mirror at L = 4 um, and the degeneration retuned to two 39 kOhm halves for 25.0 uS. The remaining share still moves Gm away from 1/R_rppd and is a drift contributor to watch at the corners.
+
+Output conductance too large for the AGC to start at a sane steering
+--------------------------------------------------------------------
+
+- Seen: the core did not oscillate until 90% of ibagc was steered into gm4 (open-loop core runs at tt).
+- Cause: each OTA output had about 2.6 uS per side (PMOS loads at L = 2 um, 2.36 MOhm sense resistors, short input devices). The loss on n1 and n2 added to 36% of Gm1.
+- Fix: PMOS loads at L = 4 um, sense resistors of 4.7 MOhm, gm1 and gm2 inputs at L = 2 um. The loss fell to 1.8 uS per side for ota and 1.5 uS for ota_agc, still about 25% of Gm1 in all.
+
+Explosive start and limit cycles with a starved gm3
+---------------------------------------------------
+
+- Seen: with gm3 and gm4 as one cell each, the amplitude grew from 0.1 V to 0.68 V in five cycles, the loop then killed the oscillation, and the pattern repeated (closed-loop runs at tt).
+- Cause: cancelling the loss needs Gm4 well above Gm3, so gm3 ran at a small fraction of ibagc. A degenerated cell at small current compresses at 125 mV per side, so the damping fell as the amplitude grew and the net negative conductance rose with amplitude.
+- Fix: gm4 is two ota_agc cells that share igm4. At the operating point each gm4 cell carries less current than gm3, so it is gm4 that compresses, and the amplitude limits softly even with the integrator held. The clamp's start value then bounds the overshoot.
+
+Held peak could not follow a falling envelope
+---------------------------------------------
+
+- Seen: after an overshoot the integrator kept reducing gm4 for about 100 us after the oscillation had died, and a limit cycle followed.
+- Cause: 9 nA of discharge on 10 pF lets pk fall by under 1 mV per microsecond, much slower than the envelope decays.
+- Fix: two 25 nA units per side on 10 pF. The replica was reset to nine units (k = 4.5) so that the amplitude settles at 251 mV at tt with the integrator's systematic offset included.
+
+Release comparator too slow to trip
+-----------------------------------
+
+- Seen: the clamp stayed on with pk 3 mV above rep, and the amplitude stayed at the clamp's 304 mV.
+- Cause: the single-stage comparator gives well under a volt for a few millivolts of input.
+- Fix: a second gain stage against half the tail current before the latch.
