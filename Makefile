@@ -1,16 +1,26 @@
 ROOT := $(abspath .)
 PYTHON ?= python3
 
-.PHONY: all rtl test loop signoff clean
+.PHONY: all rtl test loop signoff check clean
 
 all: rtl
 
 # TRIM LOGIC
-rtl: build/trim_ctrl_cosim.vvp
+# Icarus for the logic tests, Verilator for the loop bench. vlnggen names its library after the
+# first .v file and stops if a header of an earlier build is in its folder, so it gets a fresh one.
+rtl: build/trim_ctrl_cosim.vvp build/trim_ctrl_cosim.so
 
 build/trim_ctrl_cosim.vvp: rtl/trim_ctrl_cosim.sv rtl/trim_ctrl.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ rtl/trim_ctrl_cosim.sv rtl/trim_ctrl.sv
+
+build/trim_ctrl_cosim.so: rtl/trim_ctrl_cosim.sv rtl/trim_ctrl.sv
+	rm -rf build/verilator && mkdir -p build/verilator
+	cp rtl/trim_ctrl_cosim.sv build/verilator/trim_ctrl_cosim.v
+	cp rtl/trim_ctrl.sv build/verilator/trim_ctrl.v
+	cd build/verilator && ngspice vlnggen trim_ctrl_cosim.v trim_ctrl.v > vlnggen.log 2>&1
+	test -f build/verilator/trim_ctrl_cosim.so || { cat build/verilator/vlnggen.log; exit 1; }
+	cp build/verilator/trim_ctrl_cosim.so $@
 
 # TESTS
 test: rtl
@@ -21,8 +31,13 @@ loop: rtl
 	signoff sim signoff/maaratone.toml loop --corner tt
 
 # SIGN-OFF
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: rtl
-	signoff run signoff/maaratone.toml
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# WHOLE CHECK, AS CI RUNS IT
+check: rtl test signoff
 
 clean:
 	rm -rf build

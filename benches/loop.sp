@@ -25,6 +25,8 @@ Cln outn 0 0.5p
 Ikick outp outn pulse(0 1u 2.1u 5n 5n 10n 1)
 
 * TRIM LOGIC
+* trim_ctrl runs in Verilator: the Icarus shim reports a time reversal each time ngspice rejects
+* a step across a clock edge, and ngspice counts that as an error.
 * The 16 MHz clock reaches only trim_ctrl, so it is a digital oscillator with 1 ns edges. An
 * analog clock through a bridge tripled the run time, past the loop bench's 15-minute bound.
 Vclkctl clkctl 0 1
@@ -33,7 +35,7 @@ aclk clkctl clk_d clock
 aadc [osc rst en start] [osc_d rst_d en_d start_d] adc
 .model adc adc_bridge in_low=0.6 in_high=0.6 rise_delay=100p fall_delay=100p
 adut [osc_d start_d en_d rst_d clk_d] [fail_d done_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] null dut
-.model dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/trim_ctrl_cosim.vvp"] delay=100p
+.model dut d_cosim simulation="$ROOT/build/trim_ctrl_cosim.so" delay=100p
 adac [c0_d c1_d c2_d c3_d c4_d c5_d c6_d done_d fail_d] [c0 c1 c2 c3 c4 c5 c6 donev failv] dac
 .model dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n
 Bcode codev 0 V=(v(c0)+2*v(c1)+4*v(c2)+8*v(c3)+16*v(c4)+32*v(c5)+64*v(c6))/{vdd}

@@ -37,3 +37,31 @@ Release comparator too slow to trip
 - Seen: the clamp stayed on with pk 3 mV above rep, and the amplitude stayed at the clamp's 304 mV.
 - Cause: the single-stage comparator gives well under a volt for a few millivolts of input.
 - Fix: a second gain stage against half the tail current before the latch.
+
+Common-mode loop of gm1 and gm2 under 45 degrees
+------------------------------------------------
+
+- Seen: 32 deg at tt, 30 deg at ss_cold and 42 deg at ff_hot (cmfb bench).
+- Cause: the gate capacitance of the CM sense device against the 2.35 MOhm sense resistors puts a pole near the loop's 420 kHz crossover.
+- Fix: 0.1 pF of cap_cmim across each sense resistor. The cmfb bench gives 63.8 deg at tt afterwards. The capacitors add about 0.1 pF per side to the integrator load, which the trim absorbs.
+
+Clamp released while the bias was still starting
+------------------------------------------------
+
+- Seen: with the real bias block, the clamp was already released 4 us after en, the integrator started from 0 V and the amplitude overshot by 167%.
+- Cause: until ibint flows, the release comparator is unbiased and its output floats low, which reads as pk above rep.
+- Fix: a 50 nA pull-up (0.15/40 um PMOS) holds the comparator output high until the comparator is biased.
+
+Analog clock made the loop bench too slow
+-----------------------------------------
+
+- Seen: the loop bench had not finished 900 us after 20 minutes at tt. A 30 us slice took 48 s with a PULSE clock, 24 s with a smooth analog clock and 8 s with a digital oscillator.
+- Cause: every clock edge through the adc bridge forces new analog iterations, 32 times a microsecond.
+- Fix: the 16 MHz clock, which drives only trim_ctrl, comes from a digital oscillator with 1 ns edges. The bench therefore does not feed the clock through a source resistance, which is a stated deviation.
+
+Time reversal in the Icarus co-simulation
+-----------------------------------------
+
+- Seen: the first loop run reached code 37 with done and 0.28% frequency error at tt, but ngspice printed twelve "time reversal in Icarus Shim VPI" errors, which void the run.
+- Cause: when ngspice rejects a time step that crossed a clock edge, Icarus has already advanced past it and can't step back.
+- Fix: the loop bench runs trim_ctrl through Verilator (vlnggen), whose shim evaluates on input changes without a clock of its own. Icarus still runs the logic tests.

@@ -31,6 +31,9 @@ XMcmn outn pg vdd vdd sg13_lv_pmos w=48u l=4u ng=4 as=12.24p ad=8.16p ps=74.0u p
 * 4.7M per side costs 0.2 uS of loss per side; vcm side drives the pg diode, so a high CM lifts pg
 XRsensep outp cm vss rhigh w=0.5u l=1460u b=0
 XRsensen outn cm vss rhigh w=0.5u l=1460u b=0
+* 0.1 pF across each sense resistor cancels the pole of the sense node, 30 deg of CM margin gained
+XCsensep outp cm cap_cmim w=8.2u l=8.2u
+XCsensen outn cm cap_cmim w=8.2u l=8.2u
 XMcmsense vdd cm tcm vss sg13_lv_nmos w=10u l=1u ng=1 as=1.7p ad=1.7p ps=20.68u pd=20.68u
 XMcmref pg vcm tcm vss sg13_lv_nmos w=10u l=1u ng=1 as=1.7p ad=1.7p ps=20.68u pd=20.68u
 XMpg pg pg vdd vdd sg13_lv_pmos w=24u l=4u ng=2 as=8.16p ad=4.08p ps=49.4u pd=24.7u
