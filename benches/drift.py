@@ -112,6 +112,11 @@ def count(frequency_hz):
     return CLOCK_HZ * COUNTED_PERIODS / frequency_hz
 
 
+def chosen_code(measured):
+    """The measured code whose count is nearest the target."""
+    return min(measured, key=lambda code: (abs(count(measured[code]) - TARGET_COUNT), code))
+
+
 def _local_fit(measured, code):
     """Count slope per code step from the two measured codes nearest to code."""
     near = sorted(measured, key=lambda other: (abs(other - code), other))[:2]
@@ -129,7 +134,7 @@ def _local_fit(measured, code):
 
 def fitted_code(measured):
     """Code nearest the target count from a count linear in code, and the fractional estimate."""
-    best = min(measured, key=lambda code: (abs(count(measured[code]) - TARGET_COUNT), code))
+    best = chosen_code(measured)
     slope = _local_fit(measured, best)
     estimate = best + (TARGET_COUNT - count(measured[best])) / slope
     code = int(np.clip(np.floor(estimate + 0.5), CODES[0], CODES[-1]))
@@ -138,7 +143,7 @@ def fitted_code(measured):
 
 def next_codes(measured):
     """Codes still to simulate before the nearest code is known; empty when it is."""
-    best = min(measured, key=lambda code: (abs(count(measured[code]) - TARGET_COUNT), code))
+    best = chosen_code(measured)
     error = TARGET_COUNT - count(measured[best])
     slope = _local_fit(measured, best)
     if abs(error) <= slope / 2:
@@ -152,11 +157,6 @@ def next_codes(measured):
     if code in measured:
         code = neighbour
     return [code]
-
-
-def chosen_code(measured):
-    """The measured code whose count is nearest the target."""
-    return min(measured, key=lambda code: (abs(count(measured[code]) - TARGET_COUNT), code))
 
 
 # SIMULATION
@@ -180,10 +180,10 @@ def measure_frequency(path, settled=True):
     """Frequency after SETTLED and the mean amplitude there.
 
     A settled record must not grow or decay: the mean amplitudes of the two
-    halves of the window agree within SETTLE_BAND. AGC ripple about a steady
-    mean is allowed, because it moves the frequency far less than the drift
-    limits. A fit point only has to oscillate, since it only places the code
-    and the chosen code is simulated again.
+    halves of the window agree within SETTLE_BAND. Ripple of the AGC about a
+    steady mean is accepted, and the frequency is averaged over it. A fit point
+    only has to oscillate, since it only places the code and the chosen code
+    is simulated again.
     """
     data = read_wrdata(path)
     t = data["time"]
@@ -193,6 +193,8 @@ def measure_frequency(path, settled=True):
 
     keep = t >= SETTLED
     _, amplitudes = period_amplitudes(t[keep], x[keep])
+    if amplitudes.size < MIN_PERIODS:
+        raise DriftError(f"{path}: {amplitudes.size} periods after {SETTLED:g} s, {MIN_PERIODS} needed")
     mean = float(np.mean(amplitudes))
     if mean < (MIN_AMPLITUDE if settled else MIN_FIT_AMPLITUDE):
         raise DriftError(f"{path}: no oscillation after {SETTLED:g} s ({1e3 * mean:.3g} mV)")

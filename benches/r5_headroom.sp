@@ -1,4 +1,4 @@
-Headroom of gm1 to gm4 at the peaks of n1 and n2: V_DS - V_DSsat - 3 Ut
+Headroom of gm1 to gm4 at the peaks of n1 and n2: V_DS - (V_P - V_S) - 3 Ut
 .include ../spice/osc_core.sp
 
 * SUPPLY AND REFERENCES
