@@ -43,7 +43,7 @@ Bcode codev 0 V=(v(c0)+2*v(c1)+4*v(c2)+8*v(c3)+16*v(c4)+32*v(c5)+64*v(c6))/{vdd}
 .control
 set num_threads=1
 save v(outp) v(outn) v(donev) v(failv) v(codev)
-tran 20n 900u
+tran 40n 900u
 meas tran code find v(codev) at=899u
 meas tran done find v(donev) at=899u
 meas tran fail find v(failv) at=899u
