@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification and the plan. A second review of the plan and the specification added four cases (C1 to C4 below). Each finding has a bench or test in the project. The results below are from the runs named in the last column. Schematic means the first-cut transistor netlists with estimated wire loads.
+The Maara-Tone architecture was reviewed before design by reviewers who had only the specification and the architecture. A second review of both added four cases (C1 to C4 below). Each finding has a bench or test in the project. The results below are from the runs named in the last column. Schematic means the first-cut transistor netlists with estimated wire loads.
 
 Findings
 --------
@@ -67,7 +67,7 @@ Findings
    * - R9
      - Wrong numbers in the budgets.
      - minor
-     - Corrected in the plan (41.6 fF steps, THD total 0.7%, drift total 3.9%).
+     - Corrected in the Maara-Tone architecture (section Budgets): 41.6 fF steps, a THD total of 0.7% and a drift total of 3.9%.
      - none
      - No run. The datasheet figures come from the benches above.
 
