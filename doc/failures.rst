@@ -65,3 +65,16 @@ Time reversal in the Icarus co-simulation
 - Seen: the first loop run reached code 37 with done and 0.28% frequency error at tt, but ngspice printed twelve "time reversal in Icarus Shim VPI" errors, which void the run.
 - Cause: when ngspice rejects a time step that crossed a clock edge, Icarus has already advanced past it and can't step back.
 - Fix: the loop bench runs trim_ctrl through Verilator (vlnggen), whose shim evaluates on input changes without a clock of its own. Icarus still runs the logic tests.
+
+Start-up overshoot (open)
+-------------------------
+
+- Seen: 44% overshoot after the enable edge, 155% after a 100 us supply ramp with en high and 153% after a re-enable at tt. In the last two the oscillation stays below 1 mV for about 100 us and then grows to 450 to 630 mV within a few cycles.
+- Cause, as far as it is known: after release the integrator needs about four cycles to take back the start value of the steering, while the envelope grows 22% a cycle. A faster integrator (2 to 4 times the tail current) or a larger zero resistor made the AGC loop ring instead. The late growth after the ramp and the re-enable is not yet understood.
+- Fix: none yet. The startup rows stay on the open list.
+
+Oscillation stops at 1.08 V and 105 C (open)
+--------------------------------------------
+
+- Seen: with the trimmed code held, the oscillation decays at 1.08 V and 105 C at every process, and the AGC does not settle at 1.32 V and -40 C (drift bench).
+- Fix: none yet. The drift row stays on the open list.

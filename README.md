@@ -24,7 +24,33 @@ The core is a fully differential OTA-C quadrature oscillator. A peak detector an
 
 ## Results
 
-@RESULTS@
+All figures are from the schematic (first-cut transistor netlists with estimated wire loads). None is extracted or from a model yet. Unless a row says otherwise, they come from the `signoff run signoff/maaratone.toml` of commit 7f4c9f7 (run A). The start-up figures come from `signoff sim signoff/maaratone.toml startup` at each corner on commit 4c62f64 (run B). The corners are tt (27 C, 1.2 V), ss_cold (ss, wcs passives, -40 C, 1.08 V) and ff_hot (ff, bcs passives, 105 C, 1.32 V).
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+| --- | --- | --- | --- | --- | --- |
+| function_typical: trimmed frequency error, whole loop | ±1% | -0.14% (code 35) | | | met |
+| function: the same at each corner | ±1% | -0.14% | +0.32% (code 6) | +0.01% (code 66) | met |
+| freq_trimmed: at 27 C and 1.2 V (schematic, not yet extracted) | ±1% | -0.14% | -0.14% (code 5) | -0.07% (code 75) | met on the schematic |
+| drift with the code held | ±4% | +1.4%, -3.0% measured; no oscillation at 1.08 V and 105 C | -2.6% measured; dies at 1.32 V and -40 C | +1.8% to -3.7% measured; no oscillation at 1.08 V and 105 C | not met |
+| amplitude, 8 mismatch samples | 225 to 275 mV | 234 to 260 mV | 281 to 307 mV | 183 to 201 mV | not met |
+| THD at codes 64 and 0 | -35 dBc | -59.6, -59.7 dBc | -48.7, -49.3 dBc | -54.0, -53.6 dBc | met (stretch -45 dBc also met) |
+| startup_settle, enable, ramp and re-enable (run B) | 100 cycles | 51, 81, 94 | 71, 31, 84 | 71, 36, 70 | met |
+| startup_overshoot, the same cases (run B) | 20% | 44%, 155%, 153% | 77%, 44%, 83% | 0%, 66%, 0% | not met |
+| supply current | 200 uA | 135.8 uA | | | met |
+| model agreement | ±2% | no model yet | | | not built |
+| cmfb phase margin, four OTA cases | 45 deg | 63.8 to 98.5 | 59.3 to 93.1 | 58.1 to 99.6 | met |
+| bias start-up, enable edge and supply ramp | 10 us | 1.34, 0 | 2.14, 0 | 1.19, 0 | met |
+
+Review rows of the project's own:
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+| --- | --- | --- | --- | --- | --- |
+| agc_reach (R3) | margin above 0 | 48.5% | 51.2% | 31.8% | met |
+| headroom (R5) | 0 mV | 11 mV worst | 57 mV worst | -65 mV (gm1, gm2, gm4 inputs) | not met |
+| r1_detector (R1) | ±4.4% | +5.9% | +7.3% | +14.6% | not met |
+| r2_offset (R2) | ±0.5% | 0.05% | 0.02% | 0.08% | met |
+
+At tt the loop settles at 247.5 mV with code 35 after the search (run A). The supply current splits into about 70 uA for gm1 and gm2, 35 uA for the gm3 and gm4 cells, and the rest for the bias, detector, integrator and slicer.
 
 ## Blocks
 
@@ -72,7 +98,20 @@ The test command is `make check`. It builds the logic for Icarus and Verilator, 
 
 ## Loop bench times
 
-@TIMES@
+The loop bench simulates 900 us with a 40 ns step limit. Its wall times were:
+
+| Corner | Alone (4 runs on 8 cores) | In run A (10 runs on 8 cores) |
+| --- | --- | --- |
+| tt | 12.1 min | 16.7 min |
+| tt at 27 C, 1.2 V | 12.1 min | 16.8 min |
+| ss_cold | 11.2 min | 14.7 min |
+| ss_cold at 27 C, 1.2 V | 11.2 min | 15.1 min |
+| ff_hot | | 16.2 min |
+| ff_hot at 27 C, 1.2 V | | 17.7 min |
+
+The 15-minute bound holds for a run alone but not while CI loads every core, so it stays on the open list. Run A took 57 minutes in all, against the 30 minutes that CI aims at, because its three-instance start-up deck hit the 30-minute time-out. The start-up bench now runs its three cases as separate simulations in about 8 minutes.
+
+The loop bench differs from a plain analog testbench in one point. The 16 MHz clock reaches only trim_ctrl, so it comes from a digital oscillator with 1 ns edges rather than from a source through a resistance. An analog clock through a bridge tripled the run time (doc/failures.rst).
 
 ## Open items
 
