@@ -63,7 +63,7 @@ Findings
      - minor
      - Start 50 us after en, digital 16 MHz clock, trim_ctrl in Verilator.
      - loop bench times in the README
-     - Not met under full load: 11 to 12 minutes alone, 14.7 to 17.7 minutes in run A.
+     - Met in CI run C (12.5 to 14.9 minutes, README), but not in run A (up to 17.7 minutes) while the old start-up deck ran beside the loops.
    * - R9
      - Wrong numbers in the budgets.
      - minor

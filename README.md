@@ -24,7 +24,7 @@ The core is a fully differential OTA-C quadrature oscillator. A peak detector an
 
 ## Results
 
-All figures are from the schematic (first-cut transistor netlists with estimated wire loads). None is extracted or from a model yet. Unless a row says otherwise, they come from the `signoff run signoff/maaratone.toml` of commit 7f4c9f7 (run A). The start-up figures come from `signoff sim signoff/maaratone.toml startup` at each corner on commit 4c62f64 (run B). The corners are tt (27 C, 1.2 V), ss_cold (ss, wcs passives, -40 C, 1.08 V) and ff_hot (ff, bcs passives, 105 C, 1.32 V).
+All figures are from the schematic (first-cut transistor netlists with estimated wire loads). None is extracted or from a model yet. Unless a row says otherwise, they come from the `signoff run signoff/maaratone.toml` of commit 7f4c9f7 (run A), and CI run C on commit 72fb1bc gave the same figures. The start-up figures come from `signoff sim signoff/maaratone.toml startup` at each corner on commit 4c62f64 (run B). The corners are tt (27 C, 1.2 V), ss_cold (ss, wcs passives, -40 C, 1.08 V) and ff_hot (ff, bcs passives, 105 C, 1.32 V).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -100,16 +100,16 @@ The test command is `make check`. It builds the logic for Icarus and Verilator, 
 
 The loop bench simulates 900 us with a 40 ns step limit. Its wall times were:
 
-| Corner | Alone (4 runs on 8 cores) | In run A (10 runs on 8 cores) |
-| --- | --- | --- |
-| tt | 12.1 min | 16.7 min |
-| tt at 27 C, 1.2 V | 12.1 min | 16.8 min |
-| ss_cold | 11.2 min | 14.7 min |
-| ss_cold at 27 C, 1.2 V | 11.2 min | 15.1 min |
-| ff_hot | | 16.2 min |
-| ff_hot at 27 C, 1.2 V | | 17.7 min |
+| Corner | Alone (4 runs on 8 cores) | Run A (10 runs on 8 cores) | CI run C |
+| --- | --- | --- | --- |
+| tt | 12.1 min | 16.7 min | 14.2 min |
+| tt at 27 C, 1.2 V | 12.1 min | 16.8 min | 14.0 min |
+| ss_cold | 11.2 min | 14.7 min | 12.5 min |
+| ss_cold at 27 C, 1.2 V | 11.2 min | 15.1 min | 13.2 min |
+| ff_hot | | 16.2 min | 13.7 min |
+| ff_hot at 27 C, 1.2 V | | 17.7 min | 14.9 min |
 
-The 15-minute bound holds for a run alone but not while CI loads every core, so it stays on the open list. Run A took 57 minutes in all, against the 30 minutes that CI aims at, because its three-instance start-up deck hit the 30-minute time-out. The start-up bench now runs its three cases as separate simulations in about 8 minutes.
+Run C is `.ci/run` on a fresh clone of commit 72fb1bc with an empty HOME. It ended with SIGNOFF OPEN and exit 0 after 36 minutes in all, against the 30 minutes that CI aims at. Every loop run stayed under the 15-minute bound there, but with little margin, and run A, where the old three-instance start-up deck ran beside the loops, went over it. The start-up bench now runs its three cases as separate simulations in about 8 minutes.
 
 The loop bench differs from a plain analog testbench in one point. The 16 MHz clock reaches only trim_ctrl, so it comes from a digital oscillator with 1 ns edges rather than from a source through a resistance. An analog clock through a bridge tripled the run time (doc/failures.rst).
 
