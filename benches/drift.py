@@ -218,7 +218,9 @@ class Simulator:
         init = os.environ.get("SPICE_USERINIT_DIR")
         self.spiceinit = None
         if not (init and (Path(init) / ".spiceinit").is_file()):
-            self.spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+            if not os.environ.get("PDK_ROOT"):
+                raise DriftError("PDK_ROOT is not set")
+            self.spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
             if not self.spiceinit.is_file():
                 raise DriftError(f"no kit .spiceinit at {self.spiceinit}")
 

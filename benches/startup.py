@@ -38,7 +38,9 @@ def deck_text(deck, header, netlist):
 def run_case(case, deck, folder, header, netlist, ngspice):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck_text((ROOT / deck).read_text(), header, netlist))
-    init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not os.environ.get("PDK_ROOT"):
+        raise StartupError("PDK_ROOT is not set")
+    init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     if not init.is_file():
         raise StartupError(f"no kit .spiceinit at {init}")
     shutil.copy(init, folder / ".spiceinit")

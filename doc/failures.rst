@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first-cut circuit was brought up at the typical corner, with its cause and the fix that went in.
+Each entry is a failure met while the first-cut circuit was brought up at the typical corner, with its cause and the fix that went in. Every figure is from the schematic. Where a line names a bench, the figure comes from that bench under `signoff sim` or `signoff run`; the other figures come from short ngspice decks run outside the project while the block was designed, and those decks are not kept.
 
 Tail output resistance in parallel with the degeneration
 --------------------------------------------------------

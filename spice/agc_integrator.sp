@@ -8,7 +8,7 @@ XRx ibias vref vss rppd w=1u l=15u b=0
 XMref vref vref vss vss sg13_lv_nmos w=10u l=4u ng=1 as=1.7p ad=1.7p ps=20.68u pd=20.68u
 
 * INTEGRATOR TAIL
-* 1/20 of the reference; the loop settles in about 20 cycles with 20 pF
+* 1/20 of the reference, about 125 nA; a larger tail current made the AGC loop ring
 XMtn ptd vref vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpd ptd ptd vdd vdd sg13_lv_pmos w=2u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpt ts ptd vdd vdd sg13_lv_pmos w=2u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

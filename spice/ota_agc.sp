@@ -1,4 +1,4 @@
-* gm3 and gm4 cell: lightly degenerated NMOS pair with PTAT input shift, split PMOS loads, resistive-sense CMFB
+* gm3 and gm4 cell: rppd-degenerated NMOS pair with PTAT input shift, split PMOS loads, resistive-sense CMFB
 .subckt ota_agc inp inn outp outn ibias vcm vdd vss
 
 * BIAS MIRROR

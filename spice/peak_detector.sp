@@ -4,7 +4,7 @@
 * DISCHARGE CURRENTS
 * units of 1u/100u against a 10u/10u diode give about 25 nA each; the replica gets 8 units
 * against 2 per side (k = 4). k covers the follower's peak conduction, the mean droop of pk and
-* the integrator's systematic offset, and is set by the detector bench at 27 C
+* the integrator's systematic offset, and was set from the whole loop at 27 C
 XMdiode ibias ibias vss vss sg13_lv_nmos w=10u l=10u ng=1 as=1.7p ad=1.7p ps=20.68u pd=20.68u
 XMdp1 hp ibias vss vss sg13_lv_nmos w=1u l=100u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMdp2 hp ibias vss vss sg13_lv_nmos w=1u l=100u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
