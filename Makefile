@@ -1,7 +1,8 @@
 ROOT := $(abspath .)
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all rtl test loop signoff check clean
+.PHONY: all rtl test loop signoff rules check clean
 
 all: rtl
 
@@ -35,6 +36,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: rtl
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# LAYOUT RULES
+rules:
+	$(PYTHON_EXE) layout/rules.py build/gds/ota.gds build/gds/ota_agc.gds build/gds/trim_array.gds
 
 # WHOLE CHECK, AS CI RUNS IT
 check: rtl test signoff

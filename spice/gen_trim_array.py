@@ -21,7 +21,7 @@ def mos(name, d, g, s, b, typ, w, l, ng, note=''):
             f"as={f(a_s)}p ad={f(a_d)}p ps={f(p_s)}u pd={f(p_d)}u" + (f' $ {note}' if note else ''))
 w0 = float(sys.argv[1]) if len(sys.argv) > 1 else 0.3
 unit = sys.argv[2] if len(sys.argv) > 2 else '5.225u'
-fix = sys.argv[3] if len(sys.argv) > 3 else '29.175u'
+fix = sys.argv[3] if len(sys.argv) > 3 else '27.25u'
 fings = {0: 1, 1: 1, 2: 1, 3: 2, 4: 4, 5: 8, 6: 16}
 out = []
 P = out.append
@@ -56,7 +56,7 @@ for side in 'pn':
     P('')
     P(f'* FIXED CAPACITANCE, SIDE {S}')
     for i in range(4):
-        P(f'XF{S}{i} {side} vss cap_cmim w={fix} l={fix}' + (' $ 4 x 1.28 pF, 5.15 pF per side at code 0' if i == 0 and side == 'p' else ''))
+        P(f'XF{S}{i} {side} vss cap_cmim w={fix} l={fix}' + (' $ 4 x 1.12 pF, 4.5 pF per side at code 0, so tt trims near 64' if i == 0 and side == 'p' else ''))
     P('')
     P(f'* UNITS, SIDE {S}')
     for k in range(7):

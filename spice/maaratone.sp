@@ -3,14 +3,15 @@
 
 Xbias en ib1 ib2 ibagc ibpd ibint ibsl vdd vss bias
 Xcore n1p n1n outp outn vcm b0 b1 b2 b3 b4 b5 b6 ib1 ib2 igm3 igm4 vdd vss osc_core
-Xpd outp outn vamp pk rep ibpd en vdd vss peak_detector
-Xagc pk rep ibagc igm3 igm4 ibint en vdd vss agc_integrator
+Xpd outp outn vcm vamp pk rep rel ibpd en vdd vss peak_detector
+Xagc pk rep rel ibagc igm3 igm4 ibint en vdd vss agc_integrator
 Xsl n1p n1n osc ibsl vdd vss slicer
 
 * WIRE LOADS
 * estimated routing between the blocks
 Cwpk pk vss 20f
 Cwrep rep vss 20f
+Cwrel rel vss 20f
 Cwib1 ib1 vss 30f
 Cwib2 ib2 vss 30f
 Cwig3 igm3 vss 30f

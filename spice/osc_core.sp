@@ -10,9 +10,9 @@ Xgm2 n1p n1n n2n n2p ib2 vcm vdd vss ota
 * gm3 is wired as a positive conductance on n2, gm4 as a negative one. gm4 is two cells sharing
 * igm4, so that the losses are cancelled with gm4 the lighter-biased side: its compression then
 * limits the amplitude softly instead of gm3's compression making the start explosive
-Xgm3 n2p n2n n2n n2p igm3 vcm vdd vss ota_agc
-Xgm4a n2p n2n n2p n2n igm4 vcm vdd vss ota_agc
-Xgm4b n2p n2n n2p n2n igm4 vcm vdd vss ota_agc
+Xgm3 n2p n2n n2n n2p igm3 vdd vss ota_agc
+Xgm4a n2p n2n n2p n2n igm4 vdd vss ota_agc
+Xgm4b n2p n2n n2p n2n igm4 vdd vss ota_agc
 
 * TRIM ARRAYS
 Xc1 n1p n1n b0 b1 b2 b3 b4 b5 b6 vdd vss trim_array
