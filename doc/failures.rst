@@ -66,15 +66,76 @@ Time reversal in the Icarus co-simulation
 - Cause: when ngspice rejects a time step that crossed a clock edge, Icarus has already advanced past it and can't step back.
 - Fix: the loop bench runs trim_ctrl through Verilator (vlnggen), whose shim evaluates on input changes without a clock of its own. Icarus still runs the logic tests.
 
-Start-up overshoot (open)
--------------------------
+Start-up overshoot of the first cut
+-----------------------------------
 
 - Seen: 44% overshoot after the enable edge, 155% after a 100 us supply ramp with en high and 153% after a re-enable at tt. In the last two the oscillation stays below 1 mV for about 100 us and then grows to 450 to 630 mV within a few cycles.
 - Cause, as far as it is known: after release the integrator needs about four cycles to take back the start value of the steering, while the envelope grows 22% a cycle. A faster integrator (2 to 4 times the tail current) or a larger zero resistor made the AGC loop ring instead. The late growth after the ramp and the re-enable is not yet understood.
-- Fix: none yet. The startup rows stay on the open list.
+- Fix: the second revision of the amplitude loop (below) replaced the clamp with a preset integrator and a start boost that ends at a release level. The late growth after the ramp and the re-enable came from the kick landing before the bias was up.
 
-Oscillation stops at 1.08 V and 105 C (open)
---------------------------------------------
+Oscillation stops at 1.08 V and 105 C in the first cut
+------------------------------------------------------
 
 - Seen: with the trimmed code held, the oscillation decays at 1.08 V and 105 C at every process, and the AGC does not settle at 1.32 V and -40 C (drift bench).
-- Fix: none yet. The drift row stays on the open list.
+- Fix: the second revision moved the integrator to an NMOS input pair and re-sized the gm1 and gm2 inputs for their Vgs window (below).
+
+Revised amplitude loop
+======================
+
+The entries below were met while the second revision of the amplitude loop was brought up at tt, ss_cold and ff_hot. The figures come from short ngspice decks of the whole macro at code 64, run outside the project with the kit's corner libraries, and those decks are not kept.
+
+Load mirrors read 9% strong through DIBL
+----------------------------------------
+
+- Seen: with the ota_agc cells' own CMFB removed, n2 sat 268 mV above vcm and the oscillator never started. After the first resize, the common mode of n1 and n2 still sat 20 mV from vcm.
+- Cause: the NMOS that feeds each load diode had its drain at the diode's 0.8 V, while the tails and the bias diode sit near 0.3 V. In moderate inversion DIBL made that reference 9 to 14% stronger than the tails, so the loads sourced more than the pairs sank and gm2's CMFB ran out of range.
+- Fix: the load references are cascoded by a copy of the input device with its gate on vcm (ota) or on the shifted inputs (ota_agc, in two halves so the signal cancels), which puts their drains where the tails' drains sit. The CMFB part of the ota's loads went from 2.5 to 5 uA, because the residual common-mode error is nUt times the CMFB part's share of any mirror error.
+
+Start latch released at the first edge of en
+--------------------------------------------
+
+- Seen: q fell 0.2 us after en, with pk 0.6 V below rel.
+- Cause: while the comparator had no tail current, cout floated high, and the second stage read that as pk above rel.
+- Fix: a no-bias clamp holds cout low until ibias carries current, as in the slicer.
+
+NMOS integrator could not reach the steering reference
+------------------------------------------------------
+
+- Seen: the amplitude ran to 700 mV with vctl stuck at 0.57 V.
+- Cause: the NMOS pair's output cannot go below pk - Vgs (0.57 V), while the PMOS steering pair was referred to a diode at 0.24 V.
+- Fix: matched NMOS followers take vctl and a reference vpre at the loads' balance level down by one Vgs into the steering pair, which also keeps the pair's common source 0.2 V under vdd at 1.08 V.
+
+Preset equal to the steering reference grew the envelope 40% a cycle
+--------------------------------------------------------------------
+
+- Seen: with vctl preset to vpre the envelope grew 30 to 40% a cycle before release and overshot by 60%.
+- Cause: at balance the two gm4 cells outweigh gm3. The small-signal equilibrium of vctl sits about 40 mV under vpre at tt, and the settled one at 39 mV under it, because the cells' compression cancels.
+- Fix: a second diode at twice the current density (vset) presets vctl 40 mV under vpre. The boost is a separate 625 nA in gm4's follower, which ends with q.
+
+Second stage could not read the NMOS comparator
+-----------------------------------------------
+
+- Seen: the start ended at once after the detector was ready, with pk 100 mV under rel; at ss_cold it then never ended, with coutb at 0.87 V.
+- Cause: the NMOS comparator's low output sits at its tail, about pk - Vgs (0.47 V), which already turned the NMOS second stage on. With a PMOS second stage, a 250 nA sink lost against the pull-up at ss_cold.
+- Fix: a PMOS second stage against a 500 nA sink.
+
+Clear switches leaked into the loop filter at ff_hot
+----------------------------------------------------
+
+- Seen: at ff_hot the loop settled with pk 19 mV under rep and the amplitude at 192 mV.
+- Cause: the two switches that empty vctl and vz while en is low (1u/0.5u) leaked 22 nA each at 105 C with 1 V across them, a third of the integrator's output current.
+- Fix: each switch is a stack of two 0.5u/4u devices, which leaks 2.2 nA. The timer and pk reset switches were lengthened for the same reason.
+
+Detector lags a growing envelope
+--------------------------------
+
+- Seen: with the release follower 15.6 mV under rep, the start ended with the envelope already 15% above its target.
+- Cause: while the envelope grows, each follower must also charge the hold capacitor, so pk sits nUt ln(1 + slope / droop) under its steady reading, about 40 mV at 17% a cycle and 4 mV a half period of droop. The ratio does not depend on the hold capacitor.
+- Fix: the release tap sits 31 mV under vamp. With the boost removed at release the envelope stops growing, and the integrator takes the rest.
+
+Boost wired into the latch
+--------------------------
+
+- Seen: the envelope decayed while q was high, faster than without the boost.
+- Cause: the boost's internal node was named like a node of the latch, so its sink was joined to the latch.
+- Fix: renamed. The startup bench prints the amplitude at release, which shows a boost that does not act.

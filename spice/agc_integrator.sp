@@ -31,9 +31,13 @@ XMsp vset vset vdd vdd sg13_lv_pmos w=16u l=10u ng=1 as=5.44p ad=5.44p ps=32.68u
 XMsw1 vctl qb vset vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsw2 vz qb vset vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * vset can only sink 500 nA, so the filter is emptied while en is low and the diode lifts it
-* to vset within a few microseconds once the bias is up
-XMclr1 vctl enb vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMclr2 vz enb vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* to vset within a few microseconds once the bias is up. Each clear switch is a stack of two
+* long devices, because a single 1u/0.5u switch leaked 22 nA at ff_hot, a third of the
+* integrator's output current, and held pk 19 mV under rep.
+XMclr1 vctl enb cx1 vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMclr1s cx1 enb vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMclr2 vz enb cx2 vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMclr2s cx2 enb vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * LEVEL SHIFT
 * matched followers take vctl and vpre down by one Vgs, so the steering pair's common source
@@ -58,9 +62,10 @@ XMc2 cout rel cts vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 XMcl1 cd1 cd1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMcl2 cout cd1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * cout swings between the tail (about pk - Vgs) and vdd, so the second stage is a PMOS against
-* a 250 nA sink: coutb falls once pk is a few mV above rel
+* a 500 nA sink: coutb falls once pk is a few mV above rel. A 250 nA sink left coutb at
+* 0.87 V against the pull-up at ss_cold, so the start never ended there.
 XMg2p coutb cout vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMg2n coutb ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg2n coutb ibias vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * weak pull-up holds coutb high until the comparator is biased, so nothing releases while the
 * bias is still starting after en
 XMpu coutb vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -94,8 +99,8 @@ XCq q vdd cap_cmim w=5u l=5u
 XCqb qb vss cap_cmim w=5u l=5u
 
 * START BOOST
-* 375 nA more in gm4's follower while q is high shifts the steering about 20 mV toward gm4,
-* so the envelope grows about 17% a cycle; the shift goes at once when q falls
-XMbs boostx ibias vss vss sg13_lv_nmos w=1.5u l=4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* 625 nA more in gm4's follower while q is high shifts the steering toward gm4, so the
+* envelope grows 10% a cycle at ss_cold and 25% at tt; the shift goes at once when q falls
+XMbs boostx ibias vss vss sg13_lv_nmos w=2.5u l=4u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMbsw g4 q boostx vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends agc_integrator

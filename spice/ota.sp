@@ -26,11 +26,11 @@ XRdega sp smid vss rppd w=1u l=115u b=0
 XRdegb smid sn vss rppd w=1u l=115u b=0
 
 * LOADS
-* fixed part 8 uA from the pb diode and CMFB part 5 uA. The common-mode error is the CMFB
+* fixed part 7.9 uA from the pb diode and CMFB part 5 uA. The common-mode error is the CMFB
 * part's share of any mirror error times nUt, so a large CMFB share keeps each node within 10 mV
 XMpb pb pb vdd vdd sg13_lv_pmos w=48u l=4u ng=4 as=12.24p ad=8.16p ps=74.0u pd=49.4u
-XMloadp outp pb vdd vdd sg13_lv_pmos w=156u l=4u ng=12 as=33.54p ad=29.64p ps=187.16u pd=160.56u  ; L=4u for output resistance, Vdsat under 0.12 V
-XMloadn outn pb vdd vdd sg13_lv_pmos w=156u l=4u ng=12 as=33.54p ad=29.64p ps=187.16u pd=160.56u
+XMloadp outp pb vdd vdd sg13_lv_pmos w=151.2u l=4u ng=12 as=32.508p ad=28.728p ps=181.56u pd=155.76u  ; L=4u for output resistance, Vdsat under 0.12 V
+XMloadn outn pb vdd vdd sg13_lv_pmos w=151.2u l=4u ng=12 as=32.508p ad=28.728p ps=181.56u pd=155.76u
 XMcmp outp pg vdd vdd sg13_lv_pmos w=48u l=4u ng=4 as=12.24p ad=8.16p ps=74.0u pd=49.4u
 XMcmn outn pg vdd vdd sg13_lv_pmos w=48u l=4u ng=4 as=12.24p ad=8.16p ps=74.0u pd=49.4u
 
