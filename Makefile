@@ -2,7 +2,7 @@ ROOT := $(abspath .)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl test loop signoff rules check clean
+.PHONY: all rtl test loop signoff layout rules check clean
 
 all: rtl
 
@@ -34,15 +34,31 @@ loop: rtl
 # SIGN-OFF
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# LAYOUT
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+DRAWN := ota ota_agc trim_array
+
+layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/annotated/%.spice)
+
+build/gds/%.gds: layout/draw.py spice/%.sp
+	$(PYTHON_EXE) layout/draw.py $*
+
+# schematic devices with the extracted capacitance, for the whole-circuit benches
+build/annotated/%.spice: build/gds/%.gds layout/backannotate.py signoff/%.toml
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/backannotate.py spice/$*.sp build/extracted/$*.spice $@
 
 # LAYOUT RULES
 rules:
 	$(PYTHON_EXE) layout/rules.py build/gds/ota.gds build/gds/ota_agc.gds build/gds/trim_array.gds
 
 # WHOLE CHECK, AS CI RUNS IT
-check: rtl test signoff
+check: rtl layout rules test signoff
 
 clean:
 	rm -rf build

@@ -21,7 +21,7 @@ def mos(name, d, g, s, b, typ, w, l, ng, note=''):
             f"as={f(a_s)}p ad={f(a_d)}p ps={f(p_s)}u pd={f(p_d)}u" + (f' $ {note}' if note else ''))
 w0 = float(sys.argv[1]) if len(sys.argv) > 1 else 0.3
 unit = sys.argv[2] if len(sys.argv) > 2 else '5.225u'
-fix = sys.argv[3] if len(sys.argv) > 3 else '27.25u'
+fix = sys.argv[3] if len(sys.argv) > 3 else '26u'
 fings = {0: 1, 1: 1, 2: 1, 3: 2, 4: 4, 5: 8, 6: 16}
 out = []
 P = out.append
@@ -56,12 +56,14 @@ for side in 'pn':
     P('')
     P(f'* FIXED CAPACITANCE, SIDE {S}')
     for i in range(4):
-        P(f'XF{S}{i} {side} vss cap_cmim w={fix} l={fix}' + (' $ 4 x 1.12 pF, 4.5 pF per side at code 0, so tt trims near 64' if i == 0 and side == 'p' else ''))
+        P(f'XF{S}{i} {side} vss cap_cmim w={fix} l={fix}' + (' $ 4 x 1.02 pF, 4.1 pF per side at code 0, so the drawn core trims near 64 at tt' if i == 0 and side == 'p' else ''))
     P('')
     P(f'* UNITS, SIDE {S}')
+    if side == 'p':
+        P('* One instance per bit with m, because 254 unit instances were most of the core\'s simulation')
+        P('* time. The copies share one mismatch draw, so a bit\'s simulated mismatch is pessimistic.')
     for k in range(7):
-        for i in range(2 ** k):
-            P(f'XC{S}{k}_{i} {side} bot{side}{k} cap_cmim w={unit} l={unit}' + (' $ 41.8 fF, a step of 41.6 fF with the off switch in series' if i == 0 and k == 0 and side == 'p' else ''))
+        P(f'XC{S}{k} {side} bot{side}{k} cap_cmim w={unit} l={unit} m={2 ** k}' + (' $ 41.8 fF, a step of 41.6 fF with the off switch in series' if k == 0 and side == 'p' else ''))
 P('')
 P('.ends trim_array')
 print('\n'.join(out))
