@@ -2,7 +2,7 @@ ROOT := $(abspath .)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl test loop signoff layout rules check clean
+.PHONY: all rtl test loop signoff gds layout rules crossings check clean
 
 all: rtl
 
@@ -43,7 +43,9 @@ export KLAYOUT_PATH
 
 DRAWN := ota ota_agc trim_array
 
-layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/annotated/%.spice)
+gds: $(DRAWN:%=build/gds/%.gds)
+
+layout: gds $(DRAWN:%=build/annotated/%.spice)
 
 build/gds/%.gds: layout/draw.py spice/%.sp
 	$(PYTHON_EXE) layout/draw.py $*
@@ -52,6 +54,21 @@ build/gds/%.gds: layout/draw.py spice/%.sp
 build/annotated/%.spice: build/gds/%.gds layout/backannotate.py signoff/%.toml
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) layout/backannotate.py spice/$*.sp build/extracted/$*.spice $@
+
+# CROSSINGS
+# Run once outside CI; doc/crossings.rst records the results, failures too.
+CROSSING_CORNERS := ss_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs
+CROSSING_BENCHES := amp cell_ota cell_ota_agc cell_trim_array r1_detector r3_reach r5_headroom bias cmfb
+
+crossings: rtl layout
+	@mkdir -p build/crossings && rm -f build/crossings/failed
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/maaratone_crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
+	    > build/crossings/$$bench-$$corner.log 2>&1 || echo "$$bench $$corner: signoff sim failed" >> build/crossings/failed; \
+	done & done; wait
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  grep -h "^$$bench $$corner" build/crossings/$$bench-$$corner.log || echo "$$bench $$corner: no figures"; done; done
+	@! cat build/crossings/failed 2>/dev/null
 
 # LAYOUT RULES
 rules:

@@ -139,3 +139,17 @@ Boost wired into the latch
 - Seen: the envelope decayed while q was high, faster than without the boost.
 - Cause: the boost's internal node was named like a node of the latch, so its sink was joined to the latch.
 - Fix: renamed. The startup bench prints the amplitude at release, which shows a boost that does not act.
+
+No start at ff, 1.08 V and 105 C
+--------------------------------
+
+- Seen: in the crossings (`make crossings`, corner ff_hot_low) the amplitude stayed at 0.5 mV. The start latch held the preset and boost, and the envelope decayed under them.
+- Cause: at 105 C and 1.08 V the loads of gm1 and gm2 sit close to triode and the losses on n1 and n2 grow to 45% of Gm1 (r3_reach's gloss_pct). The preset is fixed near the equilibrium of the corners, so preset and boost no longer give growth, pk never reaches rel, and nothing ended the start.
+- Fix: a timeout ends the start about 110 us after the bias is up (45 us at ff and 105 C) if pk has not reached rel. The integrator then takes the steering toward gm4 and the oscillation grows (230 mV at 180 us in a short deck of the macro at that crossing).
+
+Start never ended at ss, 1.32 V and -40 C
+-----------------------------------------
+
+- Seen: in the crossings (corner ss_cold_high) the amplitude ran to 530 mV with pk 140 mV above rel.
+- Cause: the no-bias clamp's detector (2u/4u, about 0.4 uA) lost against its minimum-size pull-up at 1.32 V and -40 C, so the clamp held cout low although the comparator was biased.
+- Fix: the detector is 8u/4u and the second stage's sink 1 uA. The same deck then settles at 261 mV.
