@@ -76,7 +76,7 @@ def annotate(schematic, extracted):
             graph.setdefault(a, []).append(b)
             graph.setdefault(b, []).append(a)
     home = {net: net for net in nets}
-    queue = deque(nets)
+    queue = deque(sorted(nets))  # sorted, so a node halfway between two nets always joins the same one
     while queue:
         node = queue.popleft()
         for other in graph.get(node, []):
