@@ -23,6 +23,7 @@ module trim_ctrl (
   localparam logic [1:0]  MAX_TRIES      = 2'd3;
   localparam logic [3:0]  STEP_BASE      = 4'd7;    // measure the SAR result
   localparam logic [3:0]  STEP_NEIGHBOUR = 4'd8;    // measure the code above it
+  localparam logic [10:0] RAIL_DISTANCE  = 11'd2;   // 0.39%, about half a step at the rails
 
   typedef enum logic [1:0] {IDLE, SETTLE, MEASURE, HOLD} state_t;
 
@@ -79,6 +80,19 @@ module trim_ctrl (
   assign sar_code           = (slow ? code & ~trial_bit : code) | (trial_bit >> 1);
   assign base_distance      = distance(base_count);
   assign neighbour_distance = distance(count);
+
+  // A search that ends on code 0 or 127 more than RAIL_DISTANCE counts from the target has
+  // run out of trim range, so it raises fail in place of done.
+  logic        keep_lower;
+  logic [6:0]  final_code;
+  logic        off_range;
+  logic        top_off_range;
+
+  assign keep_lower    = neighbour_distance >= base_distance;
+  assign final_code    = keep_lower ? code - 7'd1 : code;
+  assign off_range     = ((final_code == '0) || (final_code == '1)) &&
+                         ((keep_lower ? base_distance : neighbour_distance) > RAIL_DISTANCE);
+  assign top_off_range = distance(count) > RAIL_DISTANCE;
 
   // SEARCH
   always_ff @(posedge clk or negedge rst_n) begin
@@ -147,17 +161,18 @@ module trim_ctrl (
                     base_count <= count;
                     if (code == '1) begin
                       state <= HOLD;
-                      done  <= 1'b1;
+                      done  <= !top_off_range;
+                      fail  <= top_off_range;
                     end else begin
                       code <= code + 7'd1;
                       step <= STEP_NEIGHBOUR;
                     end
                   end else begin
                     // A tie keeps the lower code.
-                    if (neighbour_distance >= base_distance)
-                      code <= code - 7'd1;
+                    code  <= final_code;
                     state <= HOLD;
-                    done  <= 1'b1;
+                    done  <= !off_range;
+                    fail  <= off_range;
                   end
                 end else begin
                   edges <= edges + 7'd1;

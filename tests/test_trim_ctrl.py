@@ -267,9 +267,15 @@ SEARCH_TARGETS = [
     (64.1, 64),
     (85.95, 86),
     (0.1, 0),
-    (-2.0, 0),
     (126.2, 126),
     (127.5, 127),
+]
+
+# Parts whose frequency is out of reach at the rail code: more than 2 counts from 512 there.
+BEYOND_RANGE = [
+    (-0.7, 0),     # 514 counts at code 0
+    (-2.0, 0),
+    (129.5, 127),  # 508 counts at code 127
     (140.0, 127),
 ]
 
@@ -282,6 +288,14 @@ def test_search_reaches_nearest_code(bench, target, code):
     check_reset(log)
     check_done(log, code)
     check_search(log["event"], plant(target), FIRST_DECISION, code)
+
+
+@pytest.mark.parametrize("target, code", BEYOND_RANGE)
+def test_search_beyond_range_fails(bench, target, code):
+    assert abs(exact_count(code, target) - TARGET_COUNT) > 2
+    log = simulate(bench, target=target)
+    check_reset(log)
+    check_failed(log, code)
 
 
 @pytest.mark.parametrize("below, above, code", [
@@ -300,10 +314,17 @@ def test_neighbour_step_takes_nearer_count(bench, below, above, code):
 
 @pytest.mark.parametrize("cycles, code", [(16, 127), (64, 0)])
 def test_period_at_limit_is_valid(bench, cycles, code):
+    # Every measurement is valid, so the search runs to its end; it then ends on a rail far
+    # from 512 counts, which raises fail at the edge where done would have risen.
     log = simulate(bench, fixed_period=cycles * CLK_PERIOD)
     check_reset(log)
-    check_done(log, code)
-    check_search(log["event"], lambda _: {COUNTED_PERIODS * cycles}, FIRST_DECISION, code)
+    failed = check_failed(log, code)
+    events = log["event"]
+    trail = dedupe([64] + [event["code"] for event in events])
+    assert trail in reference_searches(lambda _: {COUNTED_PERIODS * cycles}), trail
+    origin = events[0]["edge"] - FIRST_DECISION
+    expected = DONE_EDGE_TOP if trail == SAR_TOP else DONE_EDGE
+    assert failed["edge"] - origin == expected, failed
 
 
 # INVALID MEASUREMENTS

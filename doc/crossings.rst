@@ -1,0 +1,130 @@
+Crossings
+=========
+
+The specification's ranges are crossed once outside CI by `make crossings`, which runs each block's shortest bench through `signoff sim` with crossings/maaratone_crossings.toml. That configuration holds the blocks and benches of signoff/maaratone.toml (ota, ota_agc and trim_array drawn and back-annotated) at four corners of its own:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - rppd and cap_cmim
+   * - ss_cold_high
+     - ss
+     - 1.32 V
+     - -40 C
+     - wcs
+   * - ff_hot_low
+     - ff
+     - 1.08 V
+     - 105 C
+     - bcs
+   * - ss_cold_bcs
+     - ss
+     - 1.08 V
+     - -40 C
+     - bcs
+   * - ff_hot_wcs
+     - ff
+     - 1.32 V
+     - 105 C
+     - wcs
+
+Slow and cold at 1.08 V is the locked corner ss_cold, so it is not repeated here.
+
+Runs
+----
+
+- Run X0: `make crossings` on commit 396d0f5. It found two failures of the macro, both mended before run X1 (doc/failures.rst, "No start at ff, 1.08 V and 105 C" and "Start never ended at ss, 1.32 V and -40 C").
+- Run X1: `make crossings` on commit 2926b7e. Every bench ran except amp at ff_hot_wcs, whose oscillation at code 64 (405 kHz there) gave 19 full periods in the 50 us window where the measurement wanted 20. The window was cut to 16 periods and amp was rerun at ff_hot_wcs alone (run X2, `signoff sim crossings/maaratone_crossings.toml amp --corner ff_hot_wcs` on the same commit with the new window).
+
+Results
+-------
+
+Figures of run X1 (amp at ff_hot_wcs from run X2). amp is the macro at code 64 with the three drawn cells back-annotated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ss_cold_high
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - Verdict
+   * - amp.amp_mv (225 to 275)
+     - 260.5
+     - 230.6
+     - 262.8
+     - 243.6
+     - met
+   * - amp.cm_n1_mv (within 10 mV)
+     - -11.2
+     - -0.5
+     - -13.3
+     - 1.8
+     - missed at ss_cold_high and ss_cold_bcs
+   * - amp.cm_n2_mv (within 10 mV)
+     - 3.3
+     - 5.7
+     - -1.2
+     - 11.7
+     - missed at ff_hot_wcs
+   * - cell_ota.gm_us (23.1 to 29.4)
+     - 26.65
+     - 25.76
+     - 30.27
+     - 22.77
+     - outside the cell's own limits at ss_cold_bcs and ff_hot_wcs, as expected where rppd and the bias move against each other
+   * - cell_ota_agc.gm_us (8.8 to 11.3)
+     - 9.96
+     - 10.36
+     - 11.64
+     - 8.82
+     - the same at ss_cold_bcs
+   * - cell_trim_array.step_ff (21 to 70)
+     - 65.7
+     - 56.5
+     - 56.4
+     - 65.8
+     - met
+   * - r1_detector.amp_error_pct (within 4.4%)
+     - -7.9 to 3.3
+     - -1.6 to 4.4
+     - -7.7 to 4.3
+     - -0.7 to 3.3
+     - missed at the cold crossings
+   * - r3_reach.reach_margin_pct (above 0)
+     - 55.1
+     - 27.7
+     - 50.2
+     - 35.2
+     - met
+   * - r3_reach.gloss_pct (8% aimed at)
+     - 16.4
+     - 45.5
+     - 22.5
+     - 36.6
+     - missed at every crossing
+   * - r5_headroom.headroom_mv (above 0)
+     - 81.7 at worst
+     - -65.9 at worst
+     - 23.7 at worst
+     - -69.9 at worst
+     - missed at both hot crossings (gm1 and gm2 loads, inputs and tails, gm4 inputs)
+   * - bias.start_us (10 us)
+     - 1.41
+     - 1.42
+     - 2.07
+     - 1.24
+     - met
+   * - cmfb.phase_margin_deg (45 deg)
+     - 68.6
+     - 57.9
+     - 62.8
+     - 63.8
+     - met
+
+The amplitude holds at every crossing. The misses are the review figures of the common mode, the detector's temperature residual, the losses and the headroom at 1.08 V and 105 C. They stand in signoff/pending where the same figure misses at a locked corner, and here otherwise.

@@ -17,10 +17,13 @@ The core is a fully differential OTA-C quadrature oscillator. A peak detector an
    +------> gm2 (crossed) ------+   gm4 (two ota_agc cells, negative G)
    |                                 ^ igm3, igm4
    slicer --> osc --> trim_ctrl      |
-                        ^ clk        agc_integrator <-- peak_detector <-- outp, outn
-                                         (clamp)            ^ vamp (replica)
+                        ^ clk        agc_integrator <-- peak_detector <-- outp, outn (AC-coupled)
+                                      (preset, boost,      pk, rep, rel  ^ vcm, vamp
+                                       release latch)
    bias (constant-gm on rppd, start-up leg, en) --> every bias current
 ```
+
+The amplitude loop is the second revision of the plan. The detector is AC-coupled to n2 and re-biased to vcm, so it reads the amplitude about vcm whatever the common mode and differential DC of n2, and both followers charge one hold capacitor. A replica follower on vamp gives rep, and a release follower on a tap 3/4 of the way from vcm to vamp gives rel. At enable the integrator is preset near its equilibrium steering and held, and a start boost shifts the steering toward gm4 so the envelope grows 10 to 25% a cycle. The first time pk reaches rel (or, failing that, about 110 us after the bias is up) the boost is removed and the integrator takes over. Until the bias is up and n2's common mode has settled (a 6 us timer), the coupling nodes are held at vcm and pk is held low, so nothing can end the start early. gm1's CMFB sets n1's common mode and gm2's sets n2's; the ota_agc cells have no common-mode loop of their own.
 
 ## Results
 
@@ -54,18 +57,24 @@ At tt the loop settles at 247.5 mV with code 35 after the search (run A). The su
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `spice/`, except `trim_array.sp`, which `spice/gen_trim_array.py` types out. The parents `osc_core` and `maaratone` carry estimated wire loads.
+Each block is one hand-written SPICE subcircuit in `spice/`, except `trim_array.sp`, which `spice/gen_trim_array.py` types out. The parents `osc_core` and `maaratone` carry estimated loads for the wiring between the blocks.
 
-| Block | Ports | Function |
-| --- | --- | --- |
-| ota | inp inn outp outn ibias vcm vdd vss | gm1 and gm2: NMOS pair with two tails and rppd degeneration, split PMOS loads, resistive-sense CMFB with feed-forward capacitors |
-| ota_agc | inp inn outp outn ibias vcm vdd vss | gm3 and gm4: the same topology with heavier degeneration, its gates shifted down by a PTAT drop on rppd |
-| trim_array | p n b0 .. b6 vdd vss | fixed cap_cmim and binary-weighted 41.6 fF units per side, T-switches with the middle node pulled to vdd when off |
-| peak_detector | inp inn vamp pk rep ibias en vdd vss | one follower per side into its own 10 pF, averaged; replica follower at 4 times the discharge current; hold capacitors emptied while en is low |
-| agc_integrator | pk rep ibagc igm3 igm4 ibias en vdd vss | PMOS-input integrator with zero resistor and ripple capacitor, PMOS steering pair, start clamp with release comparator and latch |
-| bias | en ib1 ib2 ibagc ibpd ibint ibsl vdd vss | constant-gm cell on rppd with cascode, start-up leg, PMOS outputs |
-| slicer | inp inn out ibias vdd vss | comparator with about 10 mV hysteresis on n1, CMOS output for osc |
-| trim_ctrl (rtl/) | clk rst_n en start osc code[6:0] done fail | trim search in the 16 MHz domain |
+| Block | Ports | Function | Drawn |
+| --- | --- | --- | --- |
+| ota | inp inn outp outn ibias vcm vdd vss | gm1 and gm2: NMOS pair (W/L 5/4, Vgs 0.44 V at tt) with two tails and rppd degeneration, split PMOS loads whose reference is cascoded to the tails' drain voltage, resistive-sense CMFB with feed-forward capacitors | yes |
+| ota_agc | inp inn outp outn ibias vdd vss | gm3 and gm4: the same pair with heavier degeneration, its gates shifted down by a PTAT drop on rppd, loads mirrored from its own tail, no CMFB | yes |
+| trim_array | p n b0 .. b6 vdd vss | fixed cap_cmim and binary-weighted 41.6 fF units per side, T-switches with the middle node pulled to vdd when off | yes |
+| peak_detector | inp inn vcm vamp pk rep rel ibias en vdd vss | AC coupling to vcm, two followers into one 12 pF hold capacitor, replica and release followers at 3 times the discharge current, ready timer, resets | no |
+| agc_integrator | pk rep rel ibagc igm3 igm4 ibias en vdd vss | NMOS-input integrator with zero resistor and ripple capacitor, level-shifted PMOS steering pair, release comparator, start latch with preset, boost and timeout | no |
+| bias | en ib1 ib2 ibagc ibpd ibint ibsl vdd vss | constant-gm cell on rppd with cascode, start-up leg, PMOS outputs | no |
+| slicer | inp inn out ibias vdd vss | comparator with about 10 mV hysteresis on n1, CMOS output for osc | no |
+| trim_ctrl (rtl/) | clk rst_n en start osc code[6:0] done fail | trim search in the 16 MHz domain | logic |
+
+## Drawn cells
+
+`layout/draw.py` draws ota, ota_agc and trim_array from the kit's PCells into build/gds (run `make layout`). The input pairs and the degeneration halves are common-centroid with dummies, and each array's units sit in a common-centroid grid inside a ring of dummies. Each cell has a configuration of kind analog (signoff/ota.toml, signoff/ota_agc.toml, signoff/trim_array.toml) with zero DRC errors, an LVS match, extracted capacitance and one row on the cell alone, and `layout/rules.py` measures LU.b and the wide-metal spacing rules on each GDS (`make rules`). Plots of the cells are in doc/layout_ota.png, doc/layout_ota_agc.png and doc/layout_trim_array.png.
+
+The whole-circuit benches simulate the drawn cells through `layout/backannotate.py`: the schematic's devices with every capacitor of Magic's extraction, each node inside a resistor chain merged into the nearest schematic net. Magic's own netlist, with every finger and resistor segment a device, ran seven times slower, which would have put the loop bench far past its 15-minute bound. The annotated netlists keep 55% (ota), 62% (ota_agc) and 100% (trim_array) of Magic's capacitance, and the rest is capacitance inside one net after the merge. Magic's full netlists are what the cells' own configurations simulate.
 
 ## Macro pins
 
