@@ -18,16 +18,18 @@ Xdut outp outn vcm vamp en lo lo lo lo lo lo hi osc vdd 0 maaratone
 Cosc osc 0 20f
 
 * LOAD AND KICK
+* The kick lands 12 us after the enable edge, once the bias and the detector's ready timer are up.
+* A kick into the unbiased core dies before the core has any gain.
 Clp outp 0 0.5p
 Cln outn 0 0.5p
-Ikick outp outn pulse(0 1u 1.1u 5n 5n 10n 1)
+Ikick outp outn pulse(0 1u 13u 5n 5n 10n 1)
 
 .control
 set num_threads=1
-save v(outp) v(outn)
-tran 20n 300u
+save v(outp) v(outn) v(vcm) v(xdut.n1p) v(xdut.n1n) v(xdut.pk) v(xdut.rep) v(xdut.xagc.vctl)
+tran 20n 200u
 set wr_vecnames
 set wr_singlescale
-wrdata amp.txt v(outp) v(outn)
+wrdata amp.txt v(outp) v(outn) v(vcm) v(xdut.n1p) v(xdut.n1n) v(xdut.pk) v(xdut.rep) v(xdut.xagc.vctl)
 .endc
 .end

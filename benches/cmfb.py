@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 import cmath
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from runner import BenchError, deck_text, signoff_inputs, simulate  # noqa: E402
 
 SENSE_DEVICE = "xmcmsense"
 SENSE_NODE = "cm"
@@ -16,28 +17,13 @@ VCM = 0.8
 SOURCE_RESISTANCE = "10k"
 WIDTH = 6  # table columns a case: tv, iy, ix as real and imaginary parts
 
-# Each case is (cell, bias current); ota_agc runs over its steering range.
+# Each case is the CMFB loop of one ota: a label, the ota's bias current, and the ota_agc cells on
+# its outputs as in osc_core (role and bias current). The two gm4 cells share one bias input, as
+# they share igm4 in the core.
 CASES = [
-    ("ota", 2.5e-6),
-    ("ota_agc", 0.5e-6),
-    ("ota_agc", 2.5e-6),
-    ("ota_agc", 5e-6),
+    ("gm1 on n1", 2.5e-6, []),
+    ("gm2 on n2 with gm3 and gm4 at balance", 2.5e-6, [("gm3", 2.5e-6), ("gm4", 2.5e-6)]),
 ]
-
-# ota_agc is wired as gm3, its inputs crossed onto its own outputs. Its input shift
-# current is then drawn from the outputs as in the core, which the CMFB needs in order
-# to balance its loads. gm1 and gm2 take their inputs from a node held at vcm.
-SELF_LOADED = {"ota_agc"}
-
-LOG_ERRORS = re.compile(
-    r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
-    r"unable to open|no such command|undefined parameter|too (few|many) parameters",
-    re.IGNORECASE | re.MULTILINE,
-)
-
-
-class BenchError(Exception):
-    pass
 
 
 # NETLIST COPY
@@ -105,27 +91,37 @@ def open_loop_copy(text, name):
 
 # DECK
 
-def case_circuit(index, cell, current):
+def agc_cells(tag, cells):
+    """gm3 as a positive and gm4 as a negative conductance on the outputs, wired as in osc_core."""
+    lines = []
+    for role, current in cells:
+        lines.append(f"I{role}_{tag} vdd i{role}_{tag} dc {current:g}")
+        if role == "gm3":
+            lines.append(f"X{role}_{tag} outp_{tag} outn_{tag} outn_{tag} outp_{tag} i{role}_{tag} vdd 0 ota_agc")
+        elif role == "gm4":
+            for half in "ab":
+                lines.append(f"X{role}{half}_{tag} outp_{tag} outn_{tag} outp_{tag} outn_{tag} i{role}_{tag} vdd 0 ota_agc")
+        else:
+            raise BenchError(f"unknown ota_agc role {role!r}")
+    return lines
+
+
+def case_circuit(index, label, current, cells):
     """Two copies of one case: a for the voltage injection, b for the current injection.
 
     Each copy has its own source resistors, because the 1 A current injection
     would otherwise move the shared nodes of the other copy.
     """
-    lines = [f"* CASE {index}: {cell} at {current * 1e6:g} uA"]
+    lines = [f"* CASE {index}: {label}, {current * 1e6:g} uA"]
     for copy in "ab":
         tag = f"{copy}{index}"
-        if cell in SELF_LOADED:
-            inputs = f"outn_{tag} outp_{tag}"
-        else:
-            inputs = f"inp_{tag} inn_{tag}"
-            lines += [
-                f"Rinp_{tag} vcmsrc inp_{tag} {SOURCE_RESISTANCE}",
-                f"Rinn_{tag} vcmsrc inn_{tag} {SOURCE_RESISTANCE}",
-            ]
         lines += [
+            f"Rinp_{tag} vcmsrc inp_{tag} {SOURCE_RESISTANCE}",
+            f"Rinn_{tag} vcmsrc inn_{tag} {SOURCE_RESISTANCE}",
             f"Rvcm_{tag} vcmsrc vcm_{tag} {SOURCE_RESISTANCE}",
             f"Ibias_{tag} vdd ib_{tag} dc {current:g}",
-            f"X{tag} {inputs} outp_{tag} outn_{tag} ib_{tag} vcm_{tag} vdd 0 y_{tag} x_{tag} {cell}_cmopen",
+            f"X{tag} inp_{tag} inn_{tag} outp_{tag} outn_{tag} ib_{tag} vcm_{tag} vdd 0 y_{tag} x_{tag} ota_cmopen",
+            *agc_cells(tag, cells),
             f"Cloadp_{tag} outp_{tag} 0 {LOAD}",
             f"Cloadn_{tag} outn_{tag} 0 {LOAD}",
         ]
@@ -137,7 +133,7 @@ def case_circuit(index, cell, current):
     return "\n".join(lines) + "\n"
 
 
-def build_deck(header, netlist, copies, cases, table):
+def build_deck(header, netlist, copy, cases, table):
     vectors = []
     for index in range(len(cases)):
         vectors += [f"{part}({name}{index})" for name in ("tv", "iy", "ix") for part in ("real", "imag")]
@@ -155,20 +151,17 @@ def build_deck(header, netlist, copies, cases, table):
         ]
     control += ["set wr_singlescale", "set wr_vecnames", f"wrdata {table} " + " ".join(vectors)]
 
-    return "\n".join([
-        "CM loop gain of each OTA, loaded as in the oscillator",
-        f".include {header}",
-        f".include {netlist}",
-        *copies,
+    body = "\n".join([
+        copy,
         "Vdd vdd 0 {vdd}",
         f"Vcm vcmsrc 0 {VCM}",
-        *(case_circuit(index, cell, current) for index, (cell, current) in enumerate(cases)),
+        *(case_circuit(index, *case) for index, case in enumerate(cases)),
         ".control",
         *control,
         ".endc",
         ".end",
-        "",
     ])
+    return deck_text("CM loop gain of each OTA, loaded as in the oscillator", header, netlist, body, parents=())
 
 
 # LOOP GAIN
@@ -257,23 +250,6 @@ def phase_margin(frequency, loop):
 
 # RUN
 
-def simulate(folder, deck):
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
-    path = folder / "cmfb.sp"
-    path.write_text(deck)
-    with open(folder / "cmfb.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                              stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "cmfb.log").read_text()
-    found = LOG_ERRORS.search(text)
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed ({reason}); see {folder / 'cmfb.log'}")
-    return text
-
-
 def output_levels(text, cases):
     """Output CM of every case at the operating point, from the printed node voltages."""
     levels = []
@@ -290,31 +266,21 @@ def output_levels(text, cases):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as missing:
-        print(f"cmfb: {missing.args[0]} is not set", file=sys.stderr)
-        return 2
-
-    try:
-        if not netlist.is_file() or not header.is_file():
-            raise BenchError(f"{header} or {netlist} is missing")
-        text = netlist.read_text()
-        cells = sorted({cell for cell, _ in CASES})
-        copies = [open_loop_copy(text, cell) for cell in cells]
+        header, netlist, folder = signoff_inputs()
+        copy = open_loop_copy(netlist.read_text(), "ota")
         table = folder / "cmfb_ac.txt"
-        log = simulate(folder, build_deck(header, netlist, copies, CASES, table.name))
+        log = simulate(folder, build_deck(header.read_text(), netlist, copy, CASES, table.name),
+                       outputs=[table.name], name="cmfb")
 
         # The loop gain only means something while the CMFB holds the outputs.
-        for (cell, current), level in zip(CASES, output_levels(log, len(CASES))):
+        for (label, _, _), level in zip(CASES, output_levels(log, len(CASES))):
             if abs(level - VCM) > 0.1:
-                raise BenchError(f"{cell} at {current * 1e6:g} uA: output CM {level:.3f} V, out of regulation")
+                raise BenchError(f"{label}: output CM {level:.3f} V, out of regulation")
 
         frequency, loops = read_table(table, len(CASES))
-        for (cell, current), loop in zip(CASES, loops):
+        for (label, _, _), loop in zip(CASES, loops):
             margin, crossing = phase_margin(frequency, loop)
-            print(f"{cell} at {current * 1e6:g} uA")
+            print(label)
             print(f"phase_margin_deg = {margin:.2f}")
             print(f"cm_ugf_khz = {crossing / 1e3:.1f}")
     except BenchError as error:

@@ -18,6 +18,11 @@ Clp outp 0 0.5p
 Cln outn 0 0.5p
 Cosc osc 0 20f
 
+* KICK
+* 12 us after the enable edge, once the bias and the detector's ready timer are up, because a
+* kick into the unbiased core dies.
+Ikick outp outn pulse(0 1u 13u 5n 5n 10n 1)
+
 .control
 set num_threads=1
 save v(outp) i(vdd)

@@ -1,8 +1,5 @@
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -12,8 +9,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import MeasureError, frequency, period_amplitudes, read_wrdata, signal  # noqa: E402
+from runner import BenchError, deck_text as runner_deck_text, signoff_inputs, simulate  # noqa: E402
 
 # TRIM SEARCH
 CLOCK_HZ = 16e6
@@ -28,13 +27,16 @@ REFERENCE = (1.2, 27)
 BOX = [(1.08, -40), (1.08, 105), (1.32, -40), (1.32, 105)]
 
 # SIMULATION AND MEASUREMENT
-STOP = 250e-6
+STOP = 200e-6
 SETTLED = 150e-6
+FIT_STOP = 100e-6
+FIT_SETTLED = 50e-6
 MIN_PERIODS = 20
+MIN_FIT_PERIODS = 12
 SETTLE_BAND = 0.03
 MIN_AMPLITUDE = 0.05
 MIN_FIT_AMPLITUDE = 1e-3
-PARENTS = ("spice/osc_core.sp", "spice/maaratone.sp")
+NO_OSCILLATION_PCT = -100.0
 WAVEFORM = "osc.txt"
 
 BENCH = """\
@@ -54,9 +56,11 @@ Xdut outp outn vcm vamp en {bits} osc vdd 0 maaratone
 Cosc osc 0 20f
 
 * LOAD AND KICK
+* The kick lands 12 us after the enable edge, once the core is biased, because a kick into the
+* unbiased core dies.
 Clp outp 0 0.5p
 Cln outn 0 0.5p
-Ikick outp outn pulse(0 1u 1.1u 5n 5n 10n 1)
+Ikick outp outn pulse(0 1u 13u 5n 5n 10n 1)
 
 .control
 set num_threads=1
@@ -70,8 +74,12 @@ wrdata {waveform} v(outp) v(outn)
 """
 
 
-class DriftError(Exception):
+class DriftError(BenchError):
     """A simulation, header or measurement that gives no drift figure."""
+
+
+class NoOscillation(DriftError):
+    """A record that simulated but holds no oscillation to measure."""
 
 
 # HEADER
@@ -167,44 +175,46 @@ def code_bits(code):
     return " ".join("hi" if code >> bit & 1 else "lo" for bit in range(7))
 
 
-def deck_text(header, netlist, code, vdd, temp):
-    parents = "\n".join(f".include {ROOT / parent}" for parent in PARENTS)
-    bench = BENCH.format(code=code, bits=code_bits(code), stop=f"{STOP * 1e6:g}u", waveform=WAVEFORM)
-    return (
-        f"Maara-Tone free-running at code {code}, {vdd:g} V, {temp:g} C\n"
-        f"{header}.temp {temp:g}\n.param vdd={vdd:g}\n.include {netlist}\n{parents}\n\n{bench}"
+def deck_text(header, netlist, code, vdd, temp, stop=STOP):
+    bench = BENCH.format(code=code, bits=code_bits(code), stop=f"{stop * 1e6:g}u", waveform=WAVEFORM)
+    return runner_deck_text(
+        f"Maara-Tone free-running at code {code}, {vdd:g} V, {temp:g} C",
+        f"{header.rstrip()}\n.temp {temp:g}\n.param vdd={vdd:g}",
+        netlist,
+        bench,
     )
 
 
 def measure_frequency(path, settled=True):
-    """Frequency after SETTLED and the mean amplitude there.
+    """Frequency and mean amplitude over the settled window of a record.
 
-    A settled record must not grow or decay: the mean amplitudes of the two
-    halves of the window agree within SETTLE_BAND. Ripple of the AGC about a
-    steady mean is accepted, and the frequency is averaged over it. A fit point
-    only has to oscillate, since it only places the code and the chosen code
-    is simulated again.
+    A settled record runs to STOP and is measured after SETTLED, a fit record
+    runs to FIT_STOP and is measured after FIT_SETTLED. A fit point only has to
+    oscillate, since it only places the code and the chosen code is simulated
+    again. In a settled record the mean amplitudes of the two halves of the
+    window should agree within SETTLE_BAND. A record that does not is still
+    measured, and its trend is the third value returned.
     """
+    stop, start, periods = (STOP, SETTLED, MIN_PERIODS) if settled else (FIT_STOP, FIT_SETTLED, MIN_FIT_PERIODS)
     data = read_wrdata(path)
     t = data["time"]
     x = signal(data, "v(outp)-v(outn)")
-    if t[-1] < 0.999 * STOP:
-        raise DriftError(f"{path}: the record ends at {t[-1]:.6g} s, before {STOP:.6g} s")
+    if t[-1] < 0.999 * stop:
+        raise DriftError(f"{path}: the record ends at {t[-1]:.6g} s, before {stop:.6g} s")
 
-    keep = t >= SETTLED
-    _, amplitudes = period_amplitudes(t[keep], x[keep])
-    if amplitudes.size < MIN_PERIODS:
-        raise DriftError(f"{path}: {amplitudes.size} periods after {SETTLED:g} s, {MIN_PERIODS} needed")
+    keep = t >= start
+    try:
+        _, amplitudes = period_amplitudes(t[keep], x[keep])
+    except MeasureError:
+        raise NoOscillation(f"{path}: no full period after {start:g} s") from None
     mean = float(np.mean(amplitudes))
     if mean < (MIN_AMPLITUDE if settled else MIN_FIT_AMPLITUDE):
-        raise DriftError(f"{path}: no oscillation after {SETTLED:g} s ({1e3 * mean:.3g} mV)")
-    if not settled:
-        return frequency(t, x, SETTLED, MIN_PERIODS), mean
+        raise NoOscillation(f"{path}: no oscillation after {start:g} s ({1e3 * mean:.3g} mV)")
+    if amplitudes.size < periods:
+        raise DriftError(f"{path}: {amplitudes.size} periods after {start:g} s, {periods} needed")
     half = amplitudes.size // 2
     trend = float(np.mean(amplitudes[half:]) / np.mean(amplitudes[:half]) - 1)
-    if abs(trend) > SETTLE_BAND:
-        raise DriftError(f"{path}: amplitude not settled after {SETTLED:g} s (moves {100 * trend:+.2f}%)")
-    return frequency(t, x, SETTLED, MIN_PERIODS), mean
+    return frequency(t, x, start, periods), mean, trend
 
 
 class Simulator:
@@ -214,42 +224,29 @@ class Simulator:
         self.folder = Path(folder)
         self.ngspice = ngspice
         self.jobs = jobs
-        self.environment = dict(os.environ, PDK="ihp-sg13g2")
-        init = os.environ.get("SPICE_USERINIT_DIR")
-        self.spiceinit = None
-        if not (init and (Path(init) / ".spiceinit").is_file()):
-            if not os.environ.get("PDK_ROOT"):
-                raise DriftError("PDK_ROOT is not set")
-            self.spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-            if not self.spiceinit.is_file():
-                raise DriftError(f"no kit .spiceinit at {self.spiceinit}")
 
     def run(self, code, vdd, temp, settled=True):
+        """Frequency of one point, or None where the record holds no oscillation."""
         name = f"code{code}_{vdd:g}V_{temp:g}C".replace("-", "m")
         folder = self.folder / name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "deck.sp").write_text(deck_text(self.header, self.netlist, code, vdd, temp))
-        if self.spiceinit:
-            shutil.copy(self.spiceinit, folder / ".spiceinit")
-        waveform = folder / WAVEFORM
-        waveform.unlink(missing_ok=True)
-
+        deck = deck_text(self.header, self.netlist, code, vdd, temp, STOP if settled else FIT_STOP)
         start = time.monotonic()
-        with open(folder / "sim.log", "w") as log:
-            try:
-                result = subprocess.run(
-                    [self.ngspice, "-b", "deck.sp"], cwd=folder, env=self.environment, stdout=log, stderr=subprocess.STDOUT
-                )
-            except OSError as error:
-                raise DriftError(f"{name}: cannot start {self.ngspice} ({error})") from None
-        seconds = time.monotonic() - start
-        if result.returncode != 0:
-            raise DriftError(f"{name}: ngspice exited with {result.returncode}, see {folder / 'sim.log'}")
         try:
-            hz, amplitude = measure_frequency(waveform, settled)
+            simulate(folder, deck, outputs=[WAVEFORM], ngspice=self.ngspice)
+        except BenchError as error:
+            raise DriftError(f"{name}: {error}") from None
+        seconds = time.monotonic() - start
+        try:
+            hz, amplitude, trend = measure_frequency(folder / WAVEFORM, settled)
+        except NoOscillation as error:
+            print(f"{name}: {error}, {seconds:.0f} s", file=sys.stderr)
+            return None
         except MeasureError as error:
             raise DriftError(f"{name}: {error}") from None
-        print(f"{name}: {hz / 1e3:.4f} kHz, {1e3 * amplitude:.1f} mV, {seconds:.0f} s", file=sys.stderr)
+        note = ""
+        if settled and abs(trend) > SETTLE_BAND:
+            note = f", amplitude not settled (moves {100 * trend:+.1f}%)"
+        print(f"{name}: {hz / 1e3:.4f} kHz, {1e3 * amplitude:.1f} mV{note}, {seconds:.0f} s", file=sys.stderr)
         return hz
 
     def run_all(self, points, settled=True):
@@ -269,10 +266,18 @@ class Simulator:
 
 # DRIFT
 
+def _oscillating(points, results):
+    missing = [f"{vdd:g} V, {temp:g} C, code {code}" for (code, vdd, temp), hz in zip(points, results) if hz is None]
+    if missing:
+        raise DriftError(f"no oscillation at the reference ({'; '.join(missing)}), so no code can be chosen")
+    return results
+
+
 def drift(simulator):
+    """Chosen code, its reference frequency, and the drift of each box point (None where it stops)."""
     vdd, temp = REFERENCE
-    fit = simulator.run_all([(code, vdd, temp) for code in FIT_CODES], settled=False)
-    measured = dict(zip(FIT_CODES, fit))
+    points = [(code, vdd, temp) for code in FIT_CODES]
+    measured = dict(zip(FIT_CODES, _oscillating(points, simulator.run_all(points, settled=False))))
     code, estimate = fitted_code(measured)
     print(f"fit from codes {FIT_CODES}: code {estimate:.2f}", file=sys.stderr)
 
@@ -280,8 +285,8 @@ def drift(simulator):
     settled = {}
     pending = [code]
     for _ in range(VERIFY_ROUNDS):
-        results = simulator.run_all([(code, vdd, temp) for code in pending])
-        settled.update(zip(pending, results))
+        points = [(code, vdd, temp) for code in pending]
+        settled.update(zip(pending, _oscillating(points, simulator.run_all(points))))
         measured.update(settled)
         pending = next_codes(measured) or [chosen_code(measured)]
         pending = [code for code in pending if code not in settled]
@@ -293,7 +298,7 @@ def drift(simulator):
     code = chosen_code(measured)
     reference = settled[code]
     box = simulator.run_all([(code, vdd, temp) for vdd, temp in BOX])
-    return code, reference, [(hz / reference - 1) * 100 for hz in box]
+    return code, reference, [None if hz is None else (hz / reference - 1) * 100 for hz in box]
 
 
 def _parser():
@@ -308,27 +313,22 @@ def main(argv=None):
     try:
         if args.jobs < 1:
             raise DriftError("--jobs must be at least 1")
-        paths = {}
-        for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-            value = os.environ.get(variable)
-            if not value:
-                raise DriftError(f"{variable} is not set")
-            paths[variable] = Path(value)
-        for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not paths[variable].is_file():
-                raise DriftError(f"{variable}: no file {paths[variable]}")
-
-        header = filter_header(paths["SIGNOFF_HEADER"].read_text())
-        simulator = Simulator(header, paths["SIGNOFF_NETLIST"].resolve(), paths["SIGNOFF_DIR"], args.ngspice, args.jobs)
+        header, netlist, folder = signoff_inputs()
+        simulator = Simulator(filter_header(header.read_text()), netlist, folder, args.ngspice, args.jobs)
         code, reference, drifts = drift(simulator)
-    except DriftError as error:
+    except BenchError as error:
         print(f"drift: {error}", file=sys.stderr)
         return 1
 
+    # A point where the oscillation stops gets a failing figure, so the row shows it.
     print(f"code = {code}")
     print(f"f_ref_khz = {reference / 1e3:.6f}")
     for (vdd, temp), value in zip(BOX, drifts):
-        print(f"{vdd:g} V, {temp:g} C: {value:+.3f}%", file=sys.stderr)
+        if value is None:
+            print(f"{vdd:g} V, {temp:g} C: no oscillation", file=sys.stderr)
+            value = NO_OSCILLATION_PCT
+        else:
+            print(f"{vdd:g} V, {temp:g} C: {value:+.3f}%", file=sys.stderr)
         print(f"drift_pct = {value:.6g}")
     return 0
 

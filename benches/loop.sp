@@ -10,19 +10,21 @@ Vamp vampi 0 0.925
 Ramp vampi vamp 10k
 
 * CONTROL
-* reset released at 1 us, en at 2 us, start 50 us after en
+* reset released at 1 us, en and start at 2 us
 Vrst rst_s 0 pwl(0 0 1u 0 1.005u {vdd})
 Rrst rst_s rst 100
 Ven en_s 0 pwl(0 0 2u 0 2.02u {vdd})
 Ren en_s en 1k
-Vstart start_s 0 pwl(0 0 52u 0 52.005u {vdd})
+Vstart start_s 0 pwl(0 0 2u 0 2.005u {vdd})
 Rstart start_s start 100
 
 * MACRO
 Xdut outp outn vcm vamp en c0 c1 c2 c3 c4 c5 c6 osc vdd 0 maaratone
 Clp outp 0 0.5p
 Cln outn 0 0.5p
-Ikick outp outn pulse(0 1u 2.1u 5n 5n 10n 1)
+* The kick lands 12 us after en, once the bias and the detector's ready timer are up. A kick
+* into the unbiased core dies.
+Ikick outp outn pulse(0 1u 14u 5n 5n 10n 1)
 
 * TRIM LOGIC
 * trim_ctrl runs in Verilator: the Icarus shim reports a time reversal each time ngspice rejects
@@ -40,16 +42,27 @@ adac [c0_d c1_d c2_d c3_d c4_d c5_d c6_d done_d fail_d] [c0 c1 c2 c3 c4 c5 c6 do
 .model dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n
 Bcode codev 0 V=(v(c0)+2*v(c1)+4*v(c2)+8*v(c3)+16*v(c4)+32*v(c5)+64*v(c6))/{vdd}
 
+* END OF RUN
+* done delayed by tau = 32 us passes 0.632 of its swing 16 oscillator periods after it rises.
+Bdone donen 0 V=v(donev)/{vdd}
+Rdly donen dly 3.2meg
+Cdly dly 0 10p
+
 .control
 set num_threads=1
-save v(outp) v(outn) v(donev) v(failv) v(codev)
+save v(outp) v(outn) v(donev) v(failv) v(codev) v(dly)
+stop when v(dly) > 0.632
 tran 40n 900u
-meas tran code find v(codev) at=899u
-meas tran done find v(donev) at=899u
-meas tran fail find v(failv) at=899u
+let last = length(time) - 1
+let code = v(codev)[last]
+let done = v(donev)[last]
+let fail = v(failv)[last]
+let stop_us = time[last]*1e6
+print code done fail stop_us
+* The record is written on the simulator's own time points, because linearize would pad it
+* with zeros from the stop to the end of the tran span.
 set wr_vecnames
 set wr_singlescale
-linearize v(outp) v(outn) v(donev)
-wrdata loop.txt v(outp) v(outn) v(donev)
+wrdata loop.txt v(outp) v(outn) v(donev) v(codev)
 .endc
 .end

@@ -23,7 +23,10 @@ XLint ibint ibint 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 Xcore n1p n1n n2p n2n vcm lo lo lo lo lo lo hi ib1 ib2 0 igm4 vdd 0 osc_core
 Clp n2p 0 0.5p
 Cln n2n 0 0.5p
-Xpd n2p n2n vamp pk rep ibpd en vdd 0 peak_detector
+Xpd n2p n2n vcm vamp pk rep rel ibpd en vdd 0 peak_detector
+Cpk pk 0 70f
+Crep rep 0 70f
+Crel rel 0 70f
 Xsl n1p n1n osc ibsl vdd 0 slicer
 Cosc osc 0 20f
 
@@ -52,8 +55,8 @@ Rqp qp qip 1k
 Rqn qn qin 1k
 Vap rap vcmi 0
 Van ran vcmi 0
-Xgm4ra qip qin rap ran ibagcr vcm vdd 0 ota_agc
-Xgm4rb qip qin rap ran ibagcr vcm vdd 0 ota_agc
+Xgm4ra qip qin rap ran ibagcr vdd 0 ota_agc
+Xgm4rb qip qin rap ran ibagcr vdd 0 ota_agc
 
 .options method=gear reltol=1e-4
 
@@ -87,9 +90,11 @@ let gm4_us = gm4_at*1e6
 let reach_pct = -gnet/gm1_at*100
 let reach_margin_pct = reach_pct - 4 - three_sigma_pct
 
-* gm3 carries no current here, so the loss is what Gm4 does not leave in Re(Y)
+* gm3 carries no current here, so the loss is what Gm4 does not leave in Re(Y). It holds the
+* loss of n1 reflected onto n2, the ota outputs and the detector's coupling network on n2.
 let gloss_pct = (gm4_at + gnet)/gm1_at*100
-print fres_khz gnet_us gm1_us gm4_us gloss_pct
+print fres_khz gnet_us gm1_us gm4_us
+print gloss_pct
 print reach_pct
 print reach_margin_pct
 .endc

@@ -41,6 +41,22 @@ R1nf n1ns n1nf 100
 R2pf n2ps n2pf 100
 R2nf n2ns n2nf 100
 
+* INTEGRATOR AT THE SETTLED POINT
+* pk is tied to rep, where the loop holds it, and rep comes from a detector on vamp. The steering
+* outputs go into diodes like the ota_agc inputs.
+Vamp vampi 0 0.925
+Ramp vampi vamp 10k
+Rcmi vcmi vcmi2 10k
+Xbiasi en ib1i ib2i agci pdi inti sli vdd 0 bias
+XLb1i ib1i ib1i 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLb2i ib2i ib2i 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLsli sli sli 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xpdi vcmi2 vcmi2 vcmi2 vamp pki repi reli pdi en vdd 0 peak_detector
+Xint repi repi reli agci g3i g4i inti en vdd 0 agc_integrator
+XLg3i g3i g3i 0 0 sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XLg4i g4i g4i 0 0 sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+Cpki pki 0 70f
+
 .options method=gear reltol=1e-4
 
 .control
@@ -109,7 +125,14 @@ while state < 4
           let tail_{$cell} = min(tail_{$cell}, @{$path}[vds] - pinch)
           let psp_tail_{$cell} = min(psp_tail_{$cell}, @{$path}[vds] - @{$path}[vdss])
         end
-        foreach device xmloadp xmloadn xmcmp xmcmn
+        * the ota_agc cells have no CMFB loads
+        set loads = ( xmloadp xmloadn )
+        strcmp first $cell xgm1
+        strcmp second $cell xgm2
+        if $first eq 0 or $second eq 0
+          set loads = ( xmloadp xmloadn xmcmp xmcmn )
+        end
+        foreach device $loads
           set path = n.{$core}.{$cell}.{$device}.nsg13_lv_pmos
           let pinch = max(0, @{$path}[vgt]/(1 + @{$path}[gmb]/@{$path}[gm]))
           let load_{$cell} = min(load_{$cell}, @{$path}[vds] - pinch)
@@ -121,6 +144,14 @@ while state < 4
   let state = state + 1
 end
 let kelvin = @n.xbal.xgm1.xminp.nsg13_lv_nmos[tk]
+
+* INTEGRATOR TAIL
+* read once, from the last state; the integrator does not see n1 and n2
+set path = n.xint.xmtail.nsg13_lv_nmos
+let pinch = max(0, @{$path}[vgt]/(1 + @{$path}[gmb]/@{$path}[gm]))
+let tail_integrator = @{$path}[vds] - pinch
+let psp_tail_integrator = @{$path}[vds] - @{$path}[vdss]
+let released = @n.xint.xmtsw.nsg13_lv_nmos[vgs] > 0.5
 
 * FIGURES
 * PSP gives vds, vgt and vdss of a PMOS as magnitudes, so one formula serves both types.
@@ -143,5 +174,18 @@ foreach cell $cells
     print vdss_margin_mv
   end
 end
+
+* qb low, a start latch that never released, leaves the tail switched off, so its margin is not read.
+echo integrator tail
+if released
+  let headroom_mv = 1000*(tail_integrator - three_ut)
+  let vdss_margin_mv = 1000*psp_tail_integrator
+else
+  echo the start latch of the integrator did not release
+  let headroom_mv = -1000
+  let vdss_margin_mv = -1000
+end
+print headroom_mv
+print vdss_margin_mv
 .endc
 .end

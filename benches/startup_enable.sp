@@ -15,14 +15,18 @@ Xdut outp outn vcm vamp en lo lo lo lo lo lo vdd osc vdd 0 maaratone
 Clp outp 0 0.5p
 Cln outn 0 0.5p
 Cosc osc 0 20f
-Ikick outp outn pulse(0 1u 2.1u 5n 5n 10n 1)
+
+* KICK
+* 12 us after the edge, once the bias and the detector's ready timer are up, because a kick into
+* the unbiased core dies. Settling is still counted from the enable edge.
+Ikick outp outn pulse(0 1u 14u 5n 5n 10n 1)
 
 .control
 set num_threads=1
-save v(outp) v(outn)
-tran 20n 300u
+save v(outp) v(outn) v(xdut.xagc.q)
+tran 20n 260u
 set wr_vecnames
 set wr_singlescale
-wrdata startup.txt v(outp) v(outn)
+wrdata startup.txt v(outp) v(outn) v(xdut.xagc.q)
 .endc
 .end

@@ -14,14 +14,17 @@ Xdut outp outn vcm vamp en lo lo lo lo lo lo vdd osc vdd 0 maaratone
 Clp outp 0 0.5p
 Cln outn 0 0.5p
 Cosc osc 0 20f
-Ikick outp outn pulse(0 1u 95u 5n 5n 10n 1)
+
+* KICK
+* 12 us after the supply is at 95% (95 us), once the core is biased. Settling is counted from 95 us.
+Ikick outp outn pulse(0 1u 107u 5n 5n 10n 1)
 
 .control
 set num_threads=1
-save v(outp) v(outn)
-tran 20n 400u
+save v(outp) v(outn) v(xdut.xagc.q)
+tran 20n 355u
 set wr_vecnames
 set wr_singlescale
-wrdata startup.txt v(outp) v(outn)
+wrdata startup.txt v(outp) v(outn) v(xdut.xagc.q)
 .endc
 .end

@@ -15,14 +15,19 @@ Xdut outp outn vcm vamp en lo lo lo lo lo lo vdd osc vdd 0 maaratone
 Clp outp 0 0.5p
 Cln outn 0 0.5p
 Cosc osc 0 20f
-Ikick outp outn pulse(0 1u 250.1u 5n 5n 10n 1)
+
+* KICKS
+* Each lands 12 us after an enable edge, once the core is biased. Settling is counted from the
+* second edge at 250 us.
+Ikick1 outp outn pulse(0 1u 14u 5n 5n 10n 1)
+Ikick2 outp outn pulse(0 1u 262u 5n 5n 10n 1)
 
 .control
 set num_threads=1
-save v(outp) v(outn)
-tran 20n 550u
+save v(outp) v(outn) v(xdut.xagc.q)
+tran 20n 510u
 set wr_vecnames
 set wr_singlescale
-wrdata startup.txt v(outp) v(outn)
+wrdata startup.txt v(outp) v(outn) v(xdut.xagc.q)
 .endc
 .end

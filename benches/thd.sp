@@ -25,6 +25,12 @@ Cp0 p0 0 0.5p
 Cn0 n0 0 0.5p
 Cosc0 osc0 0 20f
 
+* KICKS
+* 12 us after the enable edge, once the bias and the detector's ready timer are up, because a
+* kick into the unbiased core dies.
+Ikick64 p64 n64 pulse(0 1u 13u 5n 5n 10n 1)
+Ikick0 p0 n0 pulse(0 1u 13u 5n 5n 10n 1)
+
 .control
 set num_threads=1
 save v(p64) v(n64) v(p0) v(n0)

@@ -1,7 +1,8 @@
-from .errors import MeasureError
+from .errors import MeasureError, NotSettled
 from .waveform import (
     amplitude,
     crossings,
+    envelope_at,
     frequency,
     period_amplitudes,
     settle_and_overshoot,
@@ -13,8 +14,10 @@ from .wrdata import read_wrdata, signal
 
 __all__ = [
     "MeasureError",
+    "NotSettled",
     "amplitude",
     "crossings",
+    "envelope_at",
     "frequency",
     "period_amplitudes",
     "read_wrdata",

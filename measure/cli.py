@@ -16,6 +16,7 @@ DEFAULT_NAMES = {
     "amp": "amp_mv",
     "thd": "thd_dbc",
     "idd": "idd_ua",
+    "mean": "mean",
 }
 
 
@@ -32,9 +33,9 @@ def spice_number(text):
 
 def _parser():
     parser = argparse.ArgumentParser(prog="python3 -m measure", description="Figures from an ngspice wrdata file.")
-    parser.add_argument("figure", choices=["freq", "freqerr", "amp", "thd", "startup", "idd"])
+    parser.add_argument("figure", choices=["freq", "freqerr", "amp", "thd", "startup", "idd", "mean"])
     parser.add_argument("file")
-    parser.add_argument("--signal", required=True, help='vector or difference, e.g. "v(outp)-v(outn)"')
+    parser.add_argument("--signal", required=True, help='vector or weighted sum, e.g. "v(outp)-v(outn)" or "0.5*v(a)+0.5*v(b)"')
     parser.add_argument("--columns", help="vector names in wrdata order, for files written without wr_vecnames")
     parser.add_argument("--t-start", type=spice_number, help="start of the measured window (s)")
     parser.add_argument("--t-enable", type=spice_number, help="enable time for startup (s)")
@@ -93,6 +94,9 @@ def _figures(args):
             raise MeasureError("startup needs --t-enable")
         settle, overshoot = settle_and_overshoot(t, x, args.t_enable, args.tolerance, args.final_periods)
         return [("settle_cycles", settle), ("overshoot_pct", overshoot)]
+
+    if args.figure == "mean":
+        return [(name, time_mean(t, x, args.t_start))]
 
     # ngspice gives a supply source current as negative while the source delivers it.
     current = 1e6 * time_mean(t, x, args.t_start)

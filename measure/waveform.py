@@ -3,7 +3,7 @@ from collections.abc import Mapping
 
 import numpy as np
 
-from .errors import MeasureError
+from .errors import MeasureError, NotSettled
 
 
 # INPUT CHECKS
@@ -110,6 +110,16 @@ def period_amplitudes(t, x, level=None):
     return 0.5 * (edges[:-1] + edges[1:]), amplitudes
 
 
+def envelope_at(t, x, time, level=None):
+    """Amplitude of x at a given time, interpolated between the mid times of its periods."""
+    middles, amplitudes = period_amplitudes(t, x, level)
+    if not middles[0] <= time <= middles[-1]:
+        raise MeasureError(
+            f"{time:.9g} s lies outside the periods found ({middles[0]:.9g} to {middles[-1]:.9g} s)"
+        )
+    return float(np.interp(time, middles, amplitudes))
+
+
 # FIGURES
 
 def frequency(t, x, t_start=None, min_periods=16):
@@ -202,12 +212,15 @@ def settle_and_overshoot(t, x, t_enable, tolerance=0.05, final_periods=20):
     upper = final * (1 + tolerance)
     lower = final * (1 - tolerance)
 
+    overshoot_pct = max(0.0, (float(np.max(amplitudes)) - final) / final * 100)
     outside = np.flatnonzero((amplitudes > upper) | (amplitudes < lower))
     if outside.size and outside[-1] >= amplitudes.size - final_periods:
         last = outside[-1]
-        raise MeasureError(
+        raise NotSettled(
             f"not settled: amplitude {amplitudes[last]:.6g} at {middles[last]:.9g} s is outside "
-            f"{100 * tolerance:g}% of the final {final:.6g}"
+            f"{100 * tolerance:g}% of the final {final:.6g}",
+            (t[-1] - t_enable) * final_frequency,
+            overshoot_pct,
         )
 
     if outside.size:
@@ -219,7 +232,6 @@ def settle_and_overshoot(t, x, t_enable, tolerance=0.05, final_periods=20):
         t_settle = middles[0]
 
     settle_cycles = (t_settle - t_enable) * final_frequency
-    overshoot_pct = max(0.0, (float(np.max(amplitudes)) - final) / final * 100)
     return settle_cycles, overshoot_pct
 
 

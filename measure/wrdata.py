@@ -1,9 +1,12 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 
 from .errors import MeasureError
+
+MANTISSA = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)[eE]")
 
 
 def _parse_row(path, number, tokens):
@@ -139,25 +142,61 @@ def _lookup(data, name):
     raise MeasureError(f"no vector {name.strip()!r} in the data (has {known})")
 
 
-def signal(data, expression):
-    """Evaluate a single vector name or a difference of two, such as 'v(outp)-v(outn)'."""
+def _terms(expression):
+    """Split an expression at the signs outside parentheses, keeping each term's sign."""
+    terms = []
     depth = 0
-    minus = []
+    sign = 1.0
+    begin = 0
     for position, character in enumerate(expression):
         if character == "(":
             depth += 1
         elif character == ")":
             depth -= 1
-        elif character == "-" and depth == 0:
-            minus.append(position)
+            if depth < 0:
+                break
+        elif character in "+-" and depth == 0:
+            piece = expression[begin:position]
+            # a sign inside a factor's exponent (2.5e-3*v(a)) does not start a term
+            if MANTISSA.fullmatch(piece.strip()):
+                continue
+            if position == len(expression) - len(expression.lstrip()) and character == "-":
+                sign = -1.0
+                begin = position + 1
+                continue
+            terms.append((sign, piece))
+            sign = -1.0 if character == "-" else 1.0
+            begin = position + 1
     if depth != 0:
         raise MeasureError(f"unbalanced parentheses in signal {expression!r}")
+    terms.append((sign, expression[begin:]))
+    return terms
 
-    if not minus:
-        return np.array(_lookup(data, expression), dtype=float)
-    if len(minus) == 1:
-        left = expression[: minus[0]]
-        right = expression[minus[0] + 1 :]
-        if left.strip() and right.strip():
-            return _lookup(data, left) - _lookup(data, right)
-    raise MeasureError(f"signal {expression!r} is neither a vector nor a difference of two")
+
+def signal(data, expression):
+    """Evaluate a vector name or a weighted sum of them, such as 'v(outp)-v(outn)' or '0.5*v(a)+0.5*v(b)'."""
+    result = None
+    for sign, term in _terms(expression):
+        factor = 1.0
+        if not term.strip():
+            raise MeasureError(f"empty vector name in the signal expression {expression!r}")
+        depth = 0
+        star = None
+        for position, character in enumerate(term):
+            depth += (character == "(") - (character == ")")
+            if character == "*" and depth == 0:
+                if star is not None:
+                    raise MeasureError(f"term {term.strip()!r} of signal {expression!r} has more than one factor")
+                star = position
+        if star is not None:
+            text = term[:star].strip()
+            try:
+                factor = float(text)
+            except ValueError:
+                raise MeasureError(f"factor {text!r} in signal {expression!r} is not a number") from None
+            if not math.isfinite(factor):
+                raise MeasureError(f"factor {text!r} in signal {expression!r} is not finite")
+            term = term[star + 1:]
+        values = sign * factor * np.asarray(_lookup(data, term), dtype=float)
+        result = values if result is None else result + values
+    return result

@@ -190,3 +190,31 @@ def test_garbled_table_fails(tmp_path):
         cmfb.read_table(tmp_path / "missing.txt", 1)
     with pytest.raises(cmfb.BenchError, match="expected 13"):
         cmfb.read_table(write_table(tmp_path / "short.txt", rows), 2)
+
+
+# CASES
+
+def test_n2_case_loads_gm2_with_one_gm3_and_two_gm4_cells():
+    text = cmfb.case_circuit(1, "n2", 2.5e-6, [("gm3", 2.5e-6), ("gm4", 2.5e-6)])
+    lines = text.splitlines()
+    for copy in "ab":
+        tag = f"{copy}1"
+        agc = [line for line in lines if line.endswith(" ota_agc") and f"_{tag} " in line]
+        assert agc == [
+            f"Xgm3_{tag} outp_{tag} outn_{tag} outn_{tag} outp_{tag} igm3_{tag} vdd 0 ota_agc",
+            f"Xgm4a_{tag} outp_{tag} outn_{tag} outp_{tag} outn_{tag} igm4_{tag} vdd 0 ota_agc",
+            f"Xgm4b_{tag} outp_{tag} outn_{tag} outp_{tag} outn_{tag} igm4_{tag} vdd 0 ota_agc",
+        ]
+        assert f"Igm4_{tag} vdd igm4_{tag} dc 2.5e-06" in lines
+        assert f"X{tag} inp_{tag} inn_{tag} outp_{tag} outn_{tag} ib_{tag} vcm_{tag} vdd 0 y_{tag} x_{tag} ota_cmopen" in lines
+    assert "Iz_b1 0 x_b1 dc 0 ac 1" in lines
+
+
+def test_n1_case_has_no_ota_agc():
+    assert "ota_agc" not in cmfb.case_circuit(0, "n1", 2.5e-6, [])
+
+
+def test_unknown_role_fails():
+    with pytest.raises(cmfb.BenchError, match="unknown ota_agc role"):
+        cmfb.case_circuit(0, "n2", 2.5e-6, [("gm5", 1e-6)])
+

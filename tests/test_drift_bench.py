@@ -52,6 +52,8 @@ hz = 1e6 / ({a!r} + {b!r} * code + {curve!r} * (code - 32) * (code - 96))
 hz *= 1 + 0.001 * (temp - 27) + 0.05 * (vdd - 1.2)
 t = np.arange(0, 250e-6 + 1e-9, 20e-9)
 x = 0.125 * np.sin(2 * np.pi * hz * t)
+if (vdd, temp) in {dead!r}:
+    x *= np.exp(-t / 5e-6)
 np.savetxt("osc.txt", np.column_stack([t, 0.8 + x, 0.8 - x]), header="time v(outp) v(outn)", comments="")
 """
 
@@ -75,13 +77,13 @@ def signoff_env(tmp_path, monkeypatch):
     header.write_text(HEADER)
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n")
-    init = tmp_path / "init"
-    init.mkdir()
+    init = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    init.mkdir(parents=True)
     (init / ".spiceinit").write_text("set num_threads=1\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     return tmp_path
 
 
@@ -151,7 +153,7 @@ def test_code_bits_are_lsb_first():
 # WHOLE SCRIPT
 
 def test_drift_figures_from_a_known_model(signoff_env, capsys):
-    runner = fake(signoff_env, FAKE_NGSPICE.format(a=PERIOD_A, b=PERIOD_B, curve=0.0))
+    runner = fake(signoff_env, FAKE_NGSPICE.format(a=PERIOD_A, b=PERIOD_B, curve=0.0, dead=set()))
     assert drift.main(["--ngspice", str(runner), "--jobs", "2"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == "code = 41"
@@ -166,7 +168,7 @@ def test_bent_model_walks_to_the_nearest_code(signoff_env, capsys):
     nearest = min(range(128), key=lambda code: abs(16e6 * 16 / model_hz(code, CURVE) - 512))
     straight, _ = drift.fitted_code({32: model_hz(32, CURVE), 96: model_hz(96, CURVE)})
     assert abs(nearest - straight) >= 2
-    runner = fake(signoff_env, FAKE_NGSPICE.format(a=PERIOD_A, b=PERIOD_B, curve=CURVE))
+    runner = fake(signoff_env, FAKE_NGSPICE.format(a=PERIOD_A, b=PERIOD_B, curve=CURVE, dead=set()))
     assert drift.main(["--ngspice", str(runner)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == f"code = {nearest}"
@@ -183,7 +185,26 @@ def test_failing_simulation_exits_non_zero(signoff_env, capsys):
 def test_simulation_without_waveform_exits_non_zero(signoff_env, capsys):
     runner = fake(signoff_env, SILENT_NGSPICE)
     assert drift.main(["--ngspice", str(runner)]) == 1
-    assert "no such file" in capsys.readouterr().err
+    assert "wrote no osc.txt" in capsys.readouterr().err
+
+
+def test_point_without_oscillation_prints_a_failing_figure(signoff_env, capsys):
+    runner = fake(signoff_env, FAKE_NGSPICE.format(a=PERIOD_A, b=PERIOD_B, curve=0.0, dead={(1.08, 105.0)}))
+    assert drift.main(["--ngspice", str(runner)]) == 0
+    captured = capsys.readouterr()
+    drifts = [float(line.split("=")[1]) for line in captured.out.splitlines()[2:]]
+    expected = [(drift_factor(vdd, temp) - 1) * 100 for vdd, temp in drift.BOX]
+    dead = drift.BOX.index((1.08, 105))
+    expected[dead] = -100
+    assert drifts == pytest.approx(expected, abs=0.005)
+    assert "1.08 V, 105 C: no oscillation" in captured.err
+
+
+def test_reference_without_oscillation_exits_non_zero(signoff_env, capsys):
+    runner = fake(signoff_env, FAKE_NGSPICE.format(a=PERIOD_A, b=PERIOD_B, curve=0.0, dead={(1.2, 27.0)}))
+    assert drift.main(["--ngspice", str(runner)]) == 1
+    captured = capsys.readouterr()
+    assert "no oscillation at the reference" in captured.err and captured.out == ""
 
 
 def test_missing_header_exits_non_zero(signoff_env, monkeypatch, capsys):
@@ -192,12 +213,27 @@ def test_missing_header_exits_non_zero(signoff_env, monkeypatch, capsys):
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
 
 
-def test_unsettled_amplitude_fails(tmp_path):
-    t = np.arange(0, 250e-6 + 1e-9, 20e-9)
+def test_unsettled_amplitude_gives_its_trend(tmp_path):
+    # The envelope grows linearly. The 24 whole periods from 150 us split into halves centred
+    # on 162 and 186 us, which differ by 8.4%.
+    t = np.arange(0, 200e-6 + 1e-9, 20e-9)
     x = (0.05 + 0.1 * t / 250e-6) * np.sin(2 * np.pi * 500e3 * t)
     path = tmp_path / "osc.txt"
     np.savetxt(path, np.column_stack([t, 0.8 + x, 0.8 - x]), header="time v(outp) v(outn)", comments="")
-    with pytest.raises(drift.DriftError, match="not settled"):
+    hz, amplitude, trend = drift.measure_frequency(path)
+    first = 0.05 + 0.1 * 162e-6 / 250e-6
+    second = 0.05 + 0.1 * 186e-6 / 250e-6
+    assert trend == pytest.approx(second / first - 1, abs=0.002)
+    assert trend > drift.SETTLE_BAND
+    assert hz == pytest.approx(500e3, rel=1e-4)
+
+
+def test_short_record_fails(tmp_path):
+    t = np.arange(0, 180e-6, 20e-9)
+    x = 0.125 * np.sin(2 * np.pi * 500e3 * t)
+    path = tmp_path / "osc.txt"
+    np.savetxt(path, np.column_stack([t, 0.8 + x, 0.8 - x]), header="time v(outp) v(outn)", comments="")
+    with pytest.raises(drift.DriftError, match="before"):
         drift.measure_frequency(path)
 
 
@@ -206,9 +242,9 @@ def test_growing_fit_point_still_gives_its_frequency(tmp_path):
     x = 0.002 * np.exp(t / 200e-6) * np.sin(2 * np.pi * 383.4e3 * t)
     path = tmp_path / "osc.txt"
     np.savetxt(path, np.column_stack([t, 0.8 + x, 0.8 - x]), header="time v(outp) v(outn)", comments="")
-    hz, _ = drift.measure_frequency(path, settled=False)
+    hz, _, _ = drift.measure_frequency(path, settled=False)
     assert hz == pytest.approx(383.4e3, rel=1e-4)
-    with pytest.raises(drift.DriftError, match="no oscillation"):
+    with pytest.raises(drift.NoOscillation, match="no oscillation"):
         drift.measure_frequency(path)
 
 
@@ -217,8 +253,9 @@ def test_settled_sine_gives_its_frequency(tmp_path):
     x = 0.125 * np.sin(2 * np.pi * 437.2e3 * t)
     path = tmp_path / "osc.txt"
     np.savetxt(path, np.column_stack([t, 0.8 + x, 0.8 - x]), header="time v(outp) v(outn)", comments="")
-    hz, amplitude = drift.measure_frequency(path)
+    hz, amplitude, trend = drift.measure_frequency(path)
     assert hz == pytest.approx(437.2e3, rel=1e-5)
+    assert trend == pytest.approx(0, abs=1e-3)
     assert amplitude == pytest.approx(0.25, rel=1e-3)
 
 

@@ -13,8 +13,10 @@ sys.path.insert(0, str(ROOT))
 
 from measure import (  # noqa: E402
     MeasureError,
+    NotSettled,
     amplitude,
     crossings,
+    envelope_at,
     frequency,
     period_amplitudes,
     read_wrdata,
@@ -173,15 +175,27 @@ def test_signal_with_minus_inside_a_name():
     assert np.array_equal(signal(data, "v(x1.n-1)-v(b)"), [2.0, 3.0])
 
 
+def test_signal_weighted_sum():
+    data = {"time": np.arange(2.0), "v(a)": np.array([1.0, 2.0]), "v(b)": np.array([3.0, 6.0]),
+            "v(vcm)": np.array([0.5, 0.5])}
+    assert np.allclose(signal(data, "0.5*v(a)+0.5*v(b)-v(vcm)"), [1.5, 3.5])
+    assert np.allclose(signal(data, "-v(a)"), [-1.0, -2.0])
+    assert np.allclose(signal(data, "v(a)-v(b)-v(a)"), [-3.0, -6.0])
+    assert np.allclose(signal(data, "2.5e-1*v(b) - 1E+1*v(a)"), [-9.25, -18.5])
+
+
 @pytest.mark.parametrize(
     "expression, message",
     [
         ("v(c)", "no vector 'v\\(c\\)'"),
         ("v(a)-v(c)", "no vector"),
-        ("v(a)-v(b)-v(a)", "neither a vector nor a difference"),
-        ("-v(a)", "neither a vector nor a difference"),
-        ("v(a)-", "neither a vector nor a difference"),
+        ("v(a)-", "empty vector name"),
+        ("v(a)+-v(b)", "empty vector name"),
+        ("+v(a)", "empty vector name"),
+        ("v(a)*v(b)", "not a number"),
+        ("2*3*v(a)", "more than one factor"),
         ("v(a", "unbalanced"),
+        ("v(a))", "unbalanced"),
         ("", "empty vector name"),
     ],
 )
@@ -375,6 +389,17 @@ def test_startup_not_settled():
         settle_and_overshoot(t, 0.25 * growing * np.sin(2 * np.pi * F0 * t), 0.0)
 
 
+def test_unsettled_record_gives_its_length_and_overshoot():
+    # A 20% ring every 15 periods never settles. The record is 200 periods after a start at
+    # 10 periods, and its peak is about 20% above the mean of the last 20 periods.
+    t = np.arange(0, 210 * T0, T0 / 100)
+    ringing = 1 + 0.2 * np.sin(2 * np.pi * t / (15 * T0))
+    with pytest.raises(NotSettled) as caught:
+        settle_and_overshoot(t, 0.25 * ringing * np.sin(2 * np.pi * F0 * t), 10 * T0)
+    assert caught.value.bound_cycles == pytest.approx(200, abs=0.5)
+    assert 15 < caught.value.overshoot_pct < 25
+
+
 def test_startup_too_short():
     t = np.arange(0, 20 * T0, T0 / 100)
     with pytest.raises(MeasureError, match="more than 20 needed"):
@@ -544,6 +569,30 @@ def test_module_entry_point(tmp_path, settled_file):
     command = [sys.executable, "-m", "measure", "amp", str(settled_file)]
     done = subprocess.run(command, capture_output=True, text=True, env=environment, cwd=tmp_path)
     assert done.returncode != 0 and "--signal" in done.stderr
+
+
+def test_envelope_at_a_time():
+    t = jittered_grid(40, 50)
+    envelope = 0.1 + 0.1 * t / t[-1]
+    x = envelope * np.sin(2 * np.pi * F0 * t)
+    assert envelope_at(t, x, 40e-6) == pytest.approx(0.1 + 0.1 * 40e-6 / t[-1], rel=2e-3)
+    with pytest.raises(MeasureError, match="outside the periods"):
+        envelope_at(t, x, 0.1e-6)
+
+
+def test_cli_mean_of_a_common_mode(capsys, tmp_path):
+    # 0.81 V and 0.79 V means against a 0.795 V reference give +5 mV; a swapped sign gives -5 mV
+    t = jittered_grid(40, 50)
+    wave = 0.125 * np.sin(2 * np.pi * F0 * t)
+    path = write_wrdata(tmp_path / "cm.txt", t, {"v(p)": 0.81 + wave, "v(n)": 0.79 - wave, "v(vcm)": 0.795 + 0 * t},
+                        singlescale=True, vecnames=True)
+    code, figures, _ = run_cli(capsys, "mean", path, "--signal", "0.5*v(p)+0.5*v(n)-v(vcm)", "--scale", "1k",
+                               "--t-start", "10u", "--name", "cm_mv")
+    assert code == 0 and figures["cm_mv"] == pytest.approx(5, abs=0.05)
+    code, figures, _ = run_cli(capsys, "mean", path, "--signal", "v(p)-v(n)", "--t-start", "10u")
+    assert code == 0 and figures["mean"] == pytest.approx(0.02, abs=5e-4)
+    code, _, err = run_cli(capsys, "mean", path, "--signal", "0.5*v(p)+0.5*v(q)")
+    assert code == 1 and "no vector" in err
 
 
 def test_time_mean_on_an_uneven_grid():
