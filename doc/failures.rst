@@ -153,3 +153,11 @@ Start never ended at ss, 1.32 V and -40 C
 - Seen: in the crossings (corner ss_cold_high) the amplitude ran to 530 mV with pk 140 mV above rel.
 - Cause: the no-bias clamp's detector (2u/4u, about 0.4 uA) lost against its minimum-size pull-up at 1.32 V and -40 C, so the clamp held cout low although the comparator was biased.
 - Fix: the detector is 8u/4u and the second stage's sink 1 uA. The same deck then settles at 261 mV.
+
+Start latch on a supply ramp with en high (open)
+------------------------------------------------
+
+- Seen: on a 100 us supply ramp with en tied high, q was never set, so there was no preset and no boost. The kick died, growth started near 240 us and the envelope overshot by 155% at tt and 196% at ff_hot (startup bench, ramp case, run directly at each corner during the bench's development).
+- Cause: with en high through the ramp, nothing sets the latch. Its two capacitors only bias a fast power-up, and on a slow ramp the latch settles at random.
+- Attempt: nob, high until the bias carries current, was added as a third set input of the latch. In a short deck of the ramp case q was then set, but it was released again at 42.7 us at tt, with vdd near 0.5 V, because the release comparator's second stage reads low at that supply. At ff_hot q was never set. The amplitude still did not settle at tt (263 against 247 mV at 341 us) and overshot by 182% at ff_hot, so the change was taken back.
+- Fix: none yet. A set that holds until vdd is above about 0.95 V and the bias is up (a supply detector against the bias cell) is the next step. The startup rows stay on the open list for this case.
