@@ -27,33 +27,35 @@ The amplitude loop is the second revision of the plan. The detector is AC-couple
 
 ## Results
 
-All figures are from the schematic (first-cut transistor netlists with estimated wire loads). None is extracted or from a model yet. Unless a row says otherwise, they come from the `signoff run signoff/maaratone.toml` of commit 7f4c9f7 (run A), and CI run C on commit 72fb1bc gave the same figures. The start-up figures come from `signoff sim signoff/maaratone.toml startup` at each corner on commit 4c62f64 (run B). The corners are tt (27 C, 1.2 V), ss_cold (ss, wcs passives, -40 C, 1.08 V) and ff_hot (ff, bcs passives, 105 C, 1.32 V).
+The figures come from `signoff run signoff/maaratone.toml` of commit ad67025 (run D) unless a row says otherwise. ota, ota_agc and trim_array are drawn and simulated back-annotated (extracted, section Drawn cells); the detector, integrator, bias and slicer are schematic with estimated wire loads. No figure comes from a model yet. The corners are tt (27 C, 1.2 V), ss_cold (ss, wcs passives, -40 C, 1.08 V) and ff_hot (ff, bcs passives, 105 C, 1.32 V).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 | --- | --- | --- | --- | --- | --- |
-| function_typical: trimmed frequency error, whole loop | ±1% | -0.14% (code 35) | | | met |
-| function: the same at each corner | ±1% | -0.14% | +0.32% (code 6) | +0.01% (code 66) | met |
-| freq_trimmed: at 27 C and 1.2 V (schematic, not yet extracted) | ±1% | -0.14% | -0.14% (code 5) | -0.07% (code 75) | met on the schematic |
-| drift with the code held | ±4% | +1.4%, -3.0% measured; no oscillation at 1.08 V and 105 C | -2.6% measured; dies at 1.32 V and -40 C | +1.8% to -3.7% measured; no oscillation at 1.08 V and 105 C | not met |
-| amplitude, 8 mismatch samples | 225 to 275 mV | 234 to 260 mV | 281 to 307 mV | 183 to 201 mV | not met |
-| THD at codes 64 and 0 | -35 dBc | -59.6, -59.7 dBc | -48.7, -49.3 dBc | -54.0, -53.6 dBc | met (stretch -45 dBc also met) |
-| startup_settle, enable, ramp and re-enable (run B) | 100 cycles | 51, 81, 94 | 71, 31, 84 | 71, 36, 70 | met |
-| startup_overshoot, the same cases (run B) | 20% | 44%, 155%, 153% | 77%, 44%, 83% | 0%, 66%, 0% | not met |
-| supply current | 200 uA | 135.8 uA | | | met |
+| function_typical: trimmed frequency error, whole loop | ±1% | +0.02% (code 59) | | | met, extracted |
+| function: the same at each corner | ±1% | +0.02% | +0.16% (code 30) | +0.24% (code 93) | met, extracted |
+| freq_trimmed: at 27 C and 1.2 V | ±1% | (function_typical) | -0.00% (code 28) | +0.08% (code 100) | met, extracted |
+| drift with the code held, four corners of the box | ±4% | +1.6, -3.3, +2.4, -2.1% | +1.3, -2.5, +2.2, -1.3% | +1.9, -3.9, +2.7, -2.5% | met, extracted (stretch ±2% missed) |
+| amplitude, 8 mismatch samples | 225 to 275 mV | 246.6 to 253.8 mV | 256.1 to 263.1 mV | 236.9 to 245.2 mV | met, extracted |
+| THD at codes 64 and 0 | -35 dBc | -56.3, -57.1 dBc | -49.5, -50.1 dBc | -48.9, -49.4 dBc | met, extracted (stretch -45 dBc also met) |
+| startup_settle: enable, ramp, re-enable, en falling in growth, enable after 1 ms | 100 cycles | 40, 127, 40, 43, 41 | 47, 36, 47, 45, 48 | 35, 75, 36, 31, 37 | not met (ramp at tt) |
+| startup_overshoot, the same cases | 20% | 15.9, 156, 15.9, 16.6, 15.2% | 0.0% in each | 6.0, 180, 7.2, 6.4, 7.9% | not met (ramp) |
+| supply current | 200 uA | 141.5 uA | | | met, extracted |
 | model agreement | ±2% | no model yet | | | not built |
-| cmfb phase margin, four OTA cases | 45 deg | 63.8 to 98.5 | 59.3 to 93.1 | 58.1 to 99.6 | met |
-| bias start-up, enable edge and supply ramp | 10 us | 1.34, 0 | 2.14, 0 | 1.19, 0 | met |
+| cmfb phase margin, gm1's loop and n2's loop with the ota_agc cells | 45 deg | 63.6, 64.5 | 70.2, 71.4 | 55.9, 57.4 | met, extracted |
+| bias start-up, enable edge and supply ramp | 10 us | 1.34, 0 | 2.14, 0 | 1.19, 0 | met, schematic |
+
+The start-up cases print the amplitude at release too: 91 to 93% of the final amplitude at tt, 92 to 96% at ss_cold and 73 to 76% at ff_hot, except the ramp case, where the latch is never set.
 
 Review rows of the project's own:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 | --- | --- | --- | --- | --- | --- |
-| agc_reach (R3) | margin above 0 | 48.5% | 51.2% | 31.8% | met |
-| headroom (R5) | 0 mV | 11 mV worst | 57 mV worst | -65 mV (gm1, gm2, gm4 inputs) | not met |
-| r1_detector (R1) | ±4.4% | +5.9% | +7.3% | +14.6% | not met |
-| r2_offset (R2) | ±0.5% | 0.05% | 0.02% | 0.08% | met |
+| agc_reach (R3) | margin above 0 | 50.4% | 50.8% | 36.5% | met |
+| headroom (R5) | 0 mV | 11 mV worst | 34 mV worst | -65 mV (gm4 inputs), gm1 and gm2 inputs and tails short | not met |
+| r1_detector (R1), at -40, 27 and 105 C | ±4.4% | +3.7, -0.8, -6.0% | +3.2, -1.4, -8.0% | +4.4, +0.1, -1.6% | not met |
+| r2_offset (R2) | ±0.5% | 0% | 0% | 0% | met |
 
-At tt the loop settles at 247.5 mV with code 35 after the search (run A). The supply current splits into about 70 uA for gm1 and gm2, 35 uA for the gm3 and gm4 cells, and the rest for the bias, detector, integrator and slicer.
+The drawn cells' own configurations pass (signoff/ota.toml, signoff/ota_agc.toml, signoff/trim_array.toml, SIGNOFF PASS in run E): ota's Gm 26.3 uS, ota_agc's 10.1 uS and the array's step at the major carry 60.4 fF at tt, extracted.
 
 ## Blocks
 
@@ -94,34 +96,43 @@ trim_ctrl synchronises en, start and osc with two flops each. While en and start
 
 ## Using it
 
-Tools: ngspice 45 with d_cosim, Icarus Verilog 13, Verilator, Yosys with read_slang, Python 3 with numpy, and `signoff`, the project's sign-off command. The project needs `signoff` as installed on the design machines. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
-
-Two commands do all the set-up and work on a fresh machine:
+Tools: ngspice 45 with d_cosim, Icarus Verilog 13, Verilator, Yosys with read_slang, KLayout's Python module, Magic and netgen, Python 3 with numpy, and `signoff`, the project's sign-off command. The project needs `signoff` as installed on the design machines. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 
 ```
 make loop      # the whole loop at typical: trimmed frequency error, amplitude and code
+make layout    # the drawn cells into build/gds, their extraction and back-annotation
+make crossings # each block's shortest bench at the crossings, outside CI (doc/crossings.rst)
 .ci/run        # installs what is missing, then the test command below, then prints signoff/pending
 ```
 
-The test command is `make check`. It builds the logic for Icarus and Verilator, runs the pytest tests in `tests/`, and runs `signoff run` on every configuration in `signoff/`.
+The test command is `make check`. It builds the logic for Icarus and Verilator, draws the cells, measures LU.b and the wide-metal spacing rules on them (`make rules`), runs the pytest tests in `tests/`, and runs `signoff run` on every configuration in `signoff/`.
 
-## Loop bench times
+## Benches
 
-The loop bench simulates 900 us with a 40 ns step limit. Its wall times were:
+The loop bench asserts start with en, so trim_ctrl's wait of 100 osc edges covers the amplitude's settling, and stops 16 oscillator periods after done (an RC delay of done with a 32 us time constant and `stop when`). Its 16 MHz clock reaches only trim_ctrl, so it comes from a digital oscillator with 1 ns edges rather than from a source through a resistance. An analog clock through a bridge tripled the run time (doc/failures.rst).
 
-| Corner | Alone (4 runs on 8 cores) | Run A (10 runs on 8 cores) | CI run C |
+ngspice prints "XSPICE time is behind vtime" a few times in each loop run, each within 25 ns of a code change or of done. d_cosim advances trim_ctrl only when ngspice has solved a step and cuts the step to 33 ps after an output change, so ngspice can retry a step that ends before the logic's time. The logic has already clocked the edge that changed its output, and its output is scheduled at its own time plus the 100 ps delay, so the code reaches the arrays on time. A replayed clk edge carries the value the logic already holds and is ignored. A count could only move if an osc edge fell inside the retried span, which lasts at most about 22 ns, while the osc edge that ends a count lies two synchroniser cycles (about 125 ns) before the code change it causes. This was read from d_cosim's source (imr/ngspice) and checked in two loop runs at tt that both ended on code 73, the code the drift bench finds by simulating codes directly on the schematic.
+
+The start-up bench runs five cases side by side: the enable edge, a 100 us supply ramp with en high, a re-enable after 100 us low, en falling during growth, and an enable after 1 ms with the bias off. In every bench the 1 mV differential kick lands 12 us after the enable edge (or after the supply reaches 95%), once the core is biased, and settling is still counted in cycles from the edge.
+
+## Bench times
+
+Minutes of each bench in run D, from the first to the last file of each run folder, with up to eight simulations sharing the 8 cores. Each ngspice run has one thread, so a run's minutes are close to its CPU minutes. drift runs two simulations at a time and startup three, so their CPU minutes are up to two and three times their figures here.
+
+| Bench | Runs | Minutes in all | Longest run |
 | --- | --- | --- | --- |
-| tt | 12.1 min | 16.7 min | 14.2 min |
-| tt at 27 C, 1.2 V | 12.1 min | 16.8 min | 14.0 min |
-| ss_cold | 11.2 min | 14.7 min | 12.5 min |
-| ss_cold at 27 C, 1.2 V | 11.2 min | 15.1 min | 13.2 min |
-| ff_hot | | 16.2 min | 13.7 min |
-| ff_hot at 27 C, 1.2 V | | 17.7 min | 14.9 min |
+| loop (tt, ss_cold, ff_hot, and ss_cold and ff_hot at 27 C, 1.2 V) | 5 | 69.5 | 14.7 |
+| thd (two macros, 300 us) | 3 | 58.0 | 21.5 |
+| amp (8 samples at 3 corners, 200 us) | 24 | 51.4 | 3.2 |
+| startup (five cases) | 3 | 32.6 | 11.7 |
+| drift (trimmed code, reference and four box corners) | 3 | 30.9 | 10.5 |
+| r1_detector | 3 | 9.1 | 3.3 |
+| current | 1 | 4.4 | 4.4 |
+| r2_offset, r3_reach, r5_headroom, bias, cmfb | 15 | 2.6 | 0.6 |
+| all | 57 | 258 | |
 
-Run C is `.ci/run` on a fresh clone of commit 72fb1bc with an empty HOME. It ended with SIGNOFF OPEN and exit 0 after 36 minutes in all, against the 30 minutes that CI aims at. Every loop run stayed under the 15-minute bound there, but with little margin, and run A, where the old three-instance start-up deck ran beside the loops, went over it. The start-up bench now runs its three cases as separate simulations in about 8 minutes.
-
-The loop bench differs from a plain analog testbench in one point. The 16 MHz clock reaches only trim_ctrl, so it comes from a digital oscillator with 1 ns edges rather than from a source through a resistance. An analog clock through a bridge tripled the run time (doc/failures.rst).
+The spec check of run D took 40 minutes on 8 cores, and the whole simulation load is about 260 to 320 core-minutes, over the 200 core-minutes that a 2-core CI machine allows within its 120 minutes and over the 30-minute aim on 8 cores. The loop bench stays under its 15-minute bound at its slowest corner, with little margin. The levers not yet pulled are the spans of thd (300 us, where the amplitude has settled by 150 us) and amp, and the remaining static devices of the trim arrays' drivers. The item stands in signoff/pending (ci-time). The CI run on a clean clone is run E (section Open items).
 
 ## Open items
 
-`signoff/pending` lists every row not met, with its figure, and every part not built yet (the drawn cells, the model, the logic's own bench and flow, and the planted faults). CI prints it at the end of every run.
+`signoff/pending` lists every row not met, with its figure, and every part not built yet (the model, the logic's own bench and flow, two of the planted faults and the datasheet). CI prints it at the end of every run. The planted faults built so far are a layout fault in signoff/ota.toml (the CMFB sense and reference gates swapped in layout/draw.py, caught by lvs) and a circuit fault in signoff/maaratone.toml (the bias start-up injector's gate tied to vss, caught by the bias_startup row).
