@@ -7,7 +7,7 @@ Runs named here:
 
 - Run A: `signoff run signoff/maaratone.toml` of commit 7f4c9f7, the first cut.
 - Run D: `signoff run signoff/maaratone.toml` of commit ad67025, the second revision with ota, ota_agc and trim_array drawn and back-annotated.
-- Run E: CI (`.ci/run`) on a clean clone of the commit named in the README.
+- Run E: CI (`.ci/run`) on a clean clone of commit 2d96545 with an empty HOME, exit 0 after 41.6 minutes.
 - Runs X1 and X2: the crossings, doc/crossings.rst.
 - Schematic means the hand-written netlists with estimated wire loads; extracted means the drawn cells back-annotated (README, section Drawn cells).
 

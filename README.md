@@ -55,7 +55,7 @@ Review rows of the project's own:
 | r1_detector (R1), at -40, 27 and 105 C | ±4.4% | +3.7, -0.8, -6.0% | +3.2, -1.4, -8.0% | +4.4, +0.1, -1.6% | not met |
 | r2_offset (R2) | ±0.5% | 0% | 0% | 0% | met |
 
-The drawn cells' own configurations pass (signoff/ota.toml, signoff/ota_agc.toml, signoff/trim_array.toml, SIGNOFF PASS in run E): ota's Gm 26.3 uS, ota_agc's 10.1 uS and the array's step at the major carry 60.4 fF at tt, extracted.
+Run E is `.ci/run` on a clean clone of commit 2d96545 with an empty HOME: exit 0 after 41.6 minutes (261 CPU minutes), SIGNOFF OPEN for signoff/maaratone.toml with every failure on signoff/pending, and the same figures as run D except the loop at ff_hot, which ended on code 94 (a neighbour of run D's 93) at -0.05%. The drawn cells' own configurations pass (signoff/ota.toml, signoff/ota_agc.toml, signoff/trim_array.toml, SIGNOFF PASS in run E): ota's Gm 26.3 uS, ota_agc's 10.1 uS and the array's step at the major carry 60.4 fF at tt, extracted.
 
 ## Blocks
 
@@ -131,7 +131,7 @@ Minutes of each bench in run D, from the first to the last file of each run fold
 | r2_offset, r3_reach, r5_headroom, bias, cmfb | 15 | 2.6 | 0.6 |
 | all | 57 | 258 | |
 
-The spec check of run D took 40 minutes on 8 cores, and the whole simulation load is about 260 to 320 core-minutes, over the 200 core-minutes that a 2-core CI machine allows within its 120 minutes and over the 30-minute aim on 8 cores. The loop bench stays under its 15-minute bound at its slowest corner, with little margin. The levers not yet pulled are the spans of thd (300 us, where the amplitude has settled by 150 us) and amp, and the remaining static devices of the trim arrays' drivers. The item stands in signoff/pending (ci-time). The CI run on a clean clone is run E (section Open items).
+The spec check of run D took 40 minutes on 8 cores, and the whole simulation load is about 260 to 320 core-minutes, over the 200 core-minutes that a 2-core CI machine allows within its 120 minutes and over the 30-minute aim on 8 cores. The loop bench stays under its 15-minute bound at its slowest corner, with little margin. The levers not yet pulled are the spans of thd (300 us, where the amplitude has settled by 150 us) and amp, and the remaining static devices of the trim arrays' drivers. The item stands in signoff/pending (ci-time). The CI run on a clean clone (run E, section Results) took 41.6 minutes and 261 CPU minutes in all.
 
 ## Open items
 
