@@ -3,6 +3,8 @@ ota transconductance with both outputs held at vcm
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Vcm vcm 0 0.8
+Ven en 0 {vdd}
+Venb enb 0 0
 Ib vdd ibs 2.5u
 Rb ibs ibias 10k
 
@@ -21,7 +23,7 @@ Voutn outn hold 0
 Coutp outp 0 8p
 Coutn outn 0 8p
 
-X1 inp inn outp outn ibias vcm vdd 0 ota
+X1 inp inn outp outn ibias vcm en enb vdd 0 ota
 
 .options method=gear reltol=1e-4
 

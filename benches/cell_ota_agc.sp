@@ -3,6 +3,8 @@ ota_agc transconductance at balance with both outputs held at vcm
 * SUPPLY AND BIAS
 * 2.5 uA is the balance current, with the AGC steering half of its range into each cell
 Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Venb enb 0 0
 Ib vdd ibs 2.5u
 Rb ibs ibias 10k
 
@@ -21,7 +23,7 @@ Voutn outn hold 0
 Coutp outp 0 8p
 Coutn outn 0 8p
 
-X1 inp inn outp outn ibias vdd 0 ota_agc
+X1 inp inn outp outn ibias en enb vdd 0 ota_agc
 
 .options method=gear reltol=1e-4
 

@@ -97,10 +97,10 @@ def agc_cells(tag, cells):
     for role, current in cells:
         lines.append(f"I{role}_{tag} vdd i{role}_{tag} dc {current:g}")
         if role == "gm3":
-            lines.append(f"X{role}_{tag} outp_{tag} outn_{tag} outn_{tag} outp_{tag} i{role}_{tag} vdd 0 ota_agc")
+            lines.append(f"X{role}_{tag} outp_{tag} outn_{tag} outn_{tag} outp_{tag} i{role}_{tag} en enb vdd 0 ota_agc")
         elif role == "gm4":
             for half in "ab":
-                lines.append(f"X{role}{half}_{tag} outp_{tag} outn_{tag} outp_{tag} outn_{tag} i{role}_{tag} vdd 0 ota_agc")
+                lines.append(f"X{role}{half}_{tag} outp_{tag} outn_{tag} outp_{tag} outn_{tag} i{role}_{tag} en enb vdd 0 ota_agc")
         else:
             raise BenchError(f"unknown ota_agc role {role!r}")
     return lines
@@ -120,7 +120,7 @@ def case_circuit(index, label, current, cells):
             f"Rinn_{tag} vcmsrc inn_{tag} {SOURCE_RESISTANCE}",
             f"Rvcm_{tag} vcmsrc vcm_{tag} {SOURCE_RESISTANCE}",
             f"Ibias_{tag} vdd ib_{tag} dc {current:g}",
-            f"X{tag} inp_{tag} inn_{tag} outp_{tag} outn_{tag} ib_{tag} vcm_{tag} vdd 0 y_{tag} x_{tag} ota_cmopen",
+            f"X{tag} inp_{tag} inn_{tag} outp_{tag} outn_{tag} ib_{tag} vcm_{tag} en enb vdd 0 y_{tag} x_{tag} ota_cmopen",
             *agc_cells(tag, cells),
             f"Cloadp_{tag} outp_{tag} 0 {LOAD}",
             f"Cloadn_{tag} outn_{tag} 0 {LOAD}",
@@ -154,6 +154,8 @@ def build_deck(header, netlist, copy, cases, table):
     body = "\n".join([
         copy,
         "Vdd vdd 0 {vdd}",
+        "Ven en 0 {vdd}",
+        "Venb enb 0 0",
         f"Vcm vcmsrc 0 {VCM}",
         *(case_circuit(index, *case) for index, case in enumerate(cases)),
         ".control",

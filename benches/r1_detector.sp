@@ -20,7 +20,7 @@ XL2A ib2a ib2a 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 XLAA agca agca 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XLIA inta inta 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XLSA sla sla 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XA pa na vcma vampa pka repa rela ibpda en vdd 0 peak_detector
+XA pa na vcma vampa pka repa rela rdya ibpda en vdd 0 peak_detector
 * integrator and release comparator gates with the wire between the blocks
 CPKA pka 0 70f
 CREPA repa 0 70f
@@ -39,7 +39,7 @@ XL2B ib2b ib2b 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 XLAB agcb agcb 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XLIB intb intb 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XLSB slb slb 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XB pb nb vcmb vampb pkb repb relb ibpdb en vdd 0 peak_detector
+XB pb nb vcmb vampb pkb repb relb rdyb ibpdb en vdd 0 peak_detector
 CPKB pkb 0 70f
 CREPB repb 0 70f
 CRELB relb 0 70f
@@ -57,7 +57,7 @@ XL2C ib2c ib2c 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 XLAC agcc agcc 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XLIC intc intc 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XLSC slc slc 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XC pc nc vcmc vampc pkc repc relc ibpdc en vdd 0 peak_detector
+XC pc nc vcmc vampc pkc repc relc rdyc ibpdc en vdd 0 peak_detector
 CPKC pkc 0 70f
 CREPC repc 0 70f
 CRELC relc 0 70f
@@ -75,7 +75,7 @@ XL2D ib2d ib2d 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 XLAD agcd agcd 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XLID intd intd 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XLSD sld sld 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XD pd nd vcmd vampd pkd repd reld ibpdd en vdd 0 peak_detector
+XD pd nd vcmd vampd pkd repd reld rdyd ibpdd en vdd 0 peak_detector
 CPKD pkd 0 70f
 CREPD repd 0 70f
 CRELD reld 0 70f
@@ -93,7 +93,7 @@ XL2E ib2e ib2e 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 XLAE agce agce 0 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XLIE inte inte 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XLSE sle sle 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XE pe ne vcme vampe pke repe rele ibpde en vdd 0 peak_detector
+XE pe ne vcme vampe pke repe rele rdye ibpde en vdd 0 peak_detector
 CPKE pke 0 70f
 CREPE repe 0 70f
 CRELE rele 0 70f

@@ -20,10 +20,10 @@ Vmig4 ibagc igm4 0
 XLint ibint ibint 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * CORE AT CODE 64 WITH ITS NEXT STAGES
-Xcore n1p n1n n2p n2n vcm lo lo lo lo lo lo hi ib1 ib2 0 igm4 vdd 0 osc_core
+Xcore n1p n1n n2p n2n vcm lo lo lo lo lo lo hi ib1 ib2 0 igm4 en vdd 0 osc_core
 Clp n2p 0 0.5p
 Cln n2n 0 0.5p
-Xpd n2p n2n vcm vamp pk rep rel ibpd en vdd 0 peak_detector
+Xpd n2p n2n vcm vamp pk rep rel rdypd ibpd en vdd 0 peak_detector
 Cpk pk 0 70f
 Crep rep 0 70f
 Crel rel 0 70f
@@ -48,15 +48,15 @@ Rgp gp gip 10k
 Rgn gn gin 10k
 Vop rop vcmi 0
 Von ron vcmi 0
-Xgm1r gip gin rop ron ib1r vcm vdd 0 ota
+Xgm1r gip gin rop ron ib1r vcm hi lo vdd 0 ota
 Vqp qp vcmi dc 0 ac 0.5
 Vqn qn vcmi dc 0 ac 0.5 180
 Rqp qp qip 1k
 Rqn qn qin 1k
 Vap rap vcmi 0
 Van ran vcmi 0
-Xgm4ra qip qin rap ran ibagcr vdd 0 ota_agc
-Xgm4rb qip qin rap ran ibagcr vdd 0 ota_agc
+Xgm4ra qip qin rap ran ibagcr hi lo vdd 0 ota_agc
+Xgm4rb qip qin rap ran ibagcr hi lo vdd 0 ota_agc
 
 .options method=gear reltol=1e-4
 

@@ -22,7 +22,7 @@ Xbiasb en ib1b ib2b agcb igm4b igm3b slb vdd 0 bias
 XLagcb agcb agcb 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XLslb slb slb 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Rcmb vcmi vcmb 10k
-Xbal n1pb n1nb n2pb n2nb vcmb lo lo lo lo lo lo hi ib1b ib2b igm3b igm4b vdd 0 osc_core
+Xbal n1pb n1nb n2pb n2nb vcmb lo lo lo lo lo lo hi ib1b ib2b igm3b igm4b en vdd 0 osc_core
 R1pb n1ps n1pb 100
 R1nb n1ns n1nb 100
 R2pb n2ps n2pb 100
@@ -35,7 +35,7 @@ XLpdf pdf pdf 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68
 XLintf intf intf 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XLslf slf slf 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Rcmf vcmi vcmf 10k
-Xfull n1pf n1nf n2pf n2nf vcmf lo lo lo lo lo lo hi ib1f ib2f 0 igm4f vdd 0 osc_core
+Xfull n1pf n1nf n2pf n2nf vcmf lo lo lo lo lo lo hi ib1f ib2f 0 igm4f en vdd 0 osc_core
 R1pf n1ps n1pf 100
 R1nf n1ns n1nf 100
 R2pf n2ps n2pf 100
@@ -51,8 +51,8 @@ Xbiasi en ib1i ib2i agci pdi inti sli vdd 0 bias
 XLb1i ib1i ib1i 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XLb2i ib2i ib2i 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XLsli sli sli 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xpdi vcmi2 vcmi2 vcmi2 vamp pki repi reli pdi en vdd 0 peak_detector
-Xint repi repi reli agci g3i g4i inti en vdd 0 agc_integrator
+Xpdi vcmi2 vcmi2 vcmi2 vamp pki repi reli rdypdi pdi en vdd 0 peak_detector
+Xint repi repi reli rdypdi agci g3i g4i inti en vdd 0 agc_integrator
 XLg3i g3i g3i 0 0 sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XLg4i g4i g4i 0 0 sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 Cpki pki 0 70f

@@ -15,9 +15,16 @@ Clp outp 0 0.5p
 Cln outn 0 0.5p
 Cosc osc 0 20f
 
-* KICK
-* 12 us after the supply is at 95% (95 us), once the core is biased. Settling is counted from 95 us.
-Ikick outp outn pulse(0 1u 107u 5n 5n 10n 1)
+* KICKS
+* Noise starts the growth as soon as the core has gain, which on this ramp comes between 70 and
+* 105 us with the corner. A single kick at 107 us came 33 us after the start was armed at
+* ff_hot, late enough for the start timeout to end it, which noise would not allow. One kick
+* every 10 us through the last 30% of the ramp stands in for it. Settling is counted from 95 us.
+Ikick70 outp outn pulse(0 1u 70u 5n 5n 10n 1)
+Ikick80 outp outn pulse(0 1u 80u 5n 5n 10n 1)
+Ikick90 outp outn pulse(0 1u 90u 5n 5n 10n 1)
+Ikick100 outp outn pulse(0 1u 100u 5n 5n 10n 1)
+Ikick107 outp outn pulse(0 1u 107u 5n 5n 10n 1)
 
 .control
 set num_threads=1

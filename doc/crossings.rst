@@ -39,11 +39,12 @@ Runs
 
 - Run X0: `make crossings` on commit 396d0f5. It found two failures of the macro, both mended before run X1 (doc/failures.rst, "No start at ff, 1.08 V and 105 C" and "Start never ended at ss, 1.32 V and -40 C").
 - Run X1: `make crossings` on commit 2926b7e. Every bench ran except amp at ff_hot_wcs, whose oscillation at code 64 (405 kHz there) gave 19 full periods in the 50 us window where the measurement wanted 20. The window was cut to 16 periods and amp was rerun at ff_hot_wcs alone (run X2, `signoff sim crossings/maaratone_crossings.toml amp --corner ff_hot_wcs` on the same commit with the new window).
+- Run X3: `make crossings` on the tree of run G (doc/design_review.rst), with the supply detector, the power-down switches and the detector's new replica. amp at ss_cold_high and ss_cold_bcs ran out of signoff's time-out while run G shared the cores, and was rerun alone at those two corners with `signoff sim crossings/maaratone_crossings.toml amp --corner CORNER` on the same tree.
 
 Results
 -------
 
-Figures of run X1 (amp at ff_hot_wcs from run X2). amp is the macro at code 64 with the three drawn cells back-annotated.
+Figures of run X3. amp is the macro at code 64 with the three drawn cells back-annotated.
 
 .. list-table::
    :header-rows: 1
@@ -55,22 +56,22 @@ Figures of run X1 (amp at ff_hot_wcs from run X2). amp is the macro at code 64 w
      - ff_hot_wcs
      - Verdict
    * - amp.amp_mv (225 to 275)
-     - 260.5
-     - 230.6
-     - 262.8
-     - 243.6
+     - 252.5
+     - 233.9
+     - 255.0
+     - 243.3
      - met
    * - amp.cm_n1_mv (within 10 mV)
      - -11.2
-     - -0.5
+     - -0.6
      - -13.3
      - 1.8
      - missed at ss_cold_high and ss_cold_bcs
    * - amp.cm_n2_mv (within 10 mV)
      - 3.3
-     - 5.7
+     - 5.4
      - -1.2
-     - 11.7
+     - 11.6
      - missed at ff_hot_wcs
    * - cell_ota.gm_us (23.1 to 29.4)
      - 26.65
@@ -81,8 +82,8 @@ Figures of run X1 (amp at ff_hot_wcs from run X2). amp is the macro at code 64 w
    * - cell_ota_agc.gm_us (8.8 to 11.3)
      - 9.96
      - 10.36
-     - 11.64
-     - 8.82
+     - 11.65
+     - 8.83
      - the same at ss_cold_bcs
    * - cell_trim_array.step_ff (21 to 70)
      - 65.7
@@ -91,22 +92,22 @@ Figures of run X1 (amp at ff_hot_wcs from run X2). amp is the macro at code 64 w
      - 65.8
      - met
    * - r1_detector.amp_error_pct (within 4.4%)
-     - -7.9 to 3.3
-     - -1.6 to 4.4
-     - -7.7 to 4.3
-     - -0.7 to 3.3
-     - missed at the cold crossings
+     - -1.3 to 0.1
+     - 0.1 to 1.2
+     - -0.2 to 1.2
+     - -0.8 to 0.2
+     - met
    * - r3_reach.reach_margin_pct (above 0)
-     - 55.1
-     - 27.7
-     - 50.2
-     - 35.2
+     - 54.8
+     - 27.3
+     - 49.9
+     - 34.9
      - met
    * - r3_reach.gloss_pct (8% aimed at)
-     - 16.4
+     - 16.6
      - 45.5
-     - 22.5
-     - 36.6
+     - 22.7
+     - 36.7
      - missed at every crossing
    * - r5_headroom.headroom_mv (above 0)
      - 81.7 at worst
@@ -121,10 +122,12 @@ Figures of run X1 (amp at ff_hot_wcs from run X2). amp is the macro at code 64 w
      - 1.24
      - met
    * - cmfb.phase_margin_deg (45 deg)
-     - 68.6
-     - 57.9
-     - 62.8
+     - 69.9
+     - 58.3
      - 63.8
+     - 64.6
      - met
 
-The amplitude holds at every crossing. The misses are the review figures of the common mode, the detector's temperature residual, the losses and the headroom at 1.08 V and 105 C. They stand in signoff/pending where the same figure misses at a locked corner, and here otherwise.
+The amplitude holds at every crossing, and the detector's temperature residual, missed at the cold crossings in run X1, is met. The misses are the review figures of the common mode, the losses and the headroom at 1.08 V and 105 C. They stand in signoff/pending where the same figure misses at a locked corner, and here otherwise.
+
+The start-up at the crossings is not a bench of `make crossings`. Short decks of the enable case (doc/failures.rst) gave 86 cycles and 27% overshoot at ff, 1.08 V and 105 C, where the start timeout ends the start, and 25 cycles and 21% at ss, 1.32 V and -40 C.

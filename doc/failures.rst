@@ -154,10 +154,66 @@ Start never ended at ss, 1.32 V and -40 C
 - Cause: the no-bias clamp's detector (2u/4u, about 0.4 uA) lost against its minimum-size pull-up at 1.32 V and -40 C, so the clamp held cout low although the comparator was biased.
 - Fix: the detector is 8u/4u and the second stage's sink 1 uA. The same deck then settles at 261 mV.
 
-Start latch on a supply ramp with en high (open)
-------------------------------------------------
+Start latch on a supply ramp with en high
+-----------------------------------------
 
 - Seen: on a 100 us supply ramp with en tied high, q was never set, so there was no preset and no boost. The kick died, growth started near 240 us and the envelope overshot by 155% at tt and 196% at ff_hot (startup bench, ramp case, run directly at each corner during the bench's development).
 - Cause: with en high through the ramp, nothing sets the latch. Its two capacitors only bias a fast power-up, and on a slow ramp the latch settles at random.
-- Attempt: nob, high until the bias carries current, was added as a third set input of the latch. In a short deck of the ramp case q was then set, but it was released again at 42.7 us at tt, with vdd near 0.5 V, because the release comparator's second stage reads low at that supply. At ff_hot q was never set. The amplitude still did not settle at tt (263 against 247 mV at 341 us) and overshot by 182% at ff_hot, so the change was taken back.
-- Fix: none yet. A set that holds until vdd is above about 0.95 V and the bias is up (a supply detector against the bias cell) is the next step. The startup rows stay on the open list for this case.
+- Attempt 1: nob, high until the bias carries current, was added as a third set input of the latch. In a short deck of the ramp case q was then set, but it was released again at 42.7 us at tt, with vdd near 0.5 V, because the release comparator's second stage reads low at that supply. At ff_hot q was never set. The amplitude still did not settle at tt (263 against 247 mV at 341 us) and overshot by 182% at ff_hot, so the change was taken back.
+- Attempt 2 (the fix): a supply detector in the peak detector compares vdd with rep through a 16u/2u PMOS against a 25 nA sink. Because rep sits a follower's Vgs under vamp, the NMOS and PMOS thresholds cancel, and it trips at 0.97 V at tt, 0.99 V at ss_cold and 0.93 V at ff_hot (a short deck ramping vdd to 1.32 V). Until then the ready timer is held at 0, and its output rdy now goes to the integrator, whose latch is set by hold = nand(en, rdy) in place of enb. The no-bias clamp, the coutb pull-up and the latch capacitors went, because hold covers what they did. The ramp case then settled in 37.6 cycles with 15.9% overshoot at tt and 37.7 cycles with 6.6% at ss_cold in a short deck of the macro; two more failures at ff_hot came out on the way (the next two entries). In run G the ramp case reads 35.7 cycles and 13.5% at tt, 35.1 cycles and 0% at ss_cold, and 34.4 cycles and 25.2% at ff_hot, where the start timeout still ends the start at 46% of the final amplitude. The overshoot row stays open for that case.
+
+Release comparator misread at 1 V
+---------------------------------
+
+- Seen: with the supply detector in, the ramp case at ff_hot released the start at 75 us, 3 us after the detector tripped at 0.94 V, with pk 27 to 75 mV under rel.
+- Cause: cout's low level is the comparator's tail plus a saturation voltage, about 0.58 V at ff_hot, so at 1 V the 2u/2u PMOS second stage had 0.42 V of gate drive and lost against its 1 uA sink. The sink had been raised to 1 uA to beat the coutb pull-up, which the hold made unnecessary.
+- Fix: the sink is back at 500 nA. An 8u/1u PMOS against the 1 uA sink read correctly as well, but at ss, 1.32 V and -40 C it released the start later, at 120% of the final amplitude with 25% overshoot in the enable case against 110% and 18% before. With the 500 nA sink that case reads 113% and 20.7%, and the ramp case at ff_hot keeps q set until pk reaches rel (short decks of the macro).
+
+Start timeout and the late kick of the ramp case
+------------------------------------------------
+
+- Seen: with the comparator mended, the ramp case at ff_hot overshot by 26% (short deck of the macro). The start timeout had ended the start at 42% of the final amplitude, because the bench's single kick at 107 us came 33 us after the detector was ready there.
+- Cause: the timeout's charging current follows the bias cell, 10 nA at ss_cold, 23 nA at tt and 44 nA at ff_hot, so the timeout is 54 us after the detector is ready at ff_hot, while the envelope needs about 48 us from a 1 mV kick to reach rel.
+- Attempt 1: six 1u/2u devices in series in place of the 1u/10u source, to share the mirror diode's length. The spread stayed (7, 17 and 34 nA), so it was taken back.
+- Attempt 2: a 0.5u/10u source, which doubled the timeout to about 100 us at ff_hot. The ramp case passed at every corner, but in the sign-off run of the working tree (run F) the drift bench's points at 1.08 V and 105 C had not settled by 150 us (tt and ff_hot read -4.09% and -4.08%) or not started at all (ss process), because the timeout is what ends the start there. At ff, 1.08 V and 105 C the enable case took 107 cycles against 86 with the short timeout. Taken back.
+- Fix: the timeout is back at 1u/10u. The ramp case's single kick after the ramp was the cause of the miss: in a part, noise starts the growth as soon as the core has gain, between 70 and 105 us on this ramp depending on the corner. The ramp case now kicks every 10 us from 70 to 100 us and at 107 us, and settled in 17.5 cycles with 2.4% overshoot at ff_hot, 32.4 cycles with 17.3% at tt and 29.8 cycles with 0% at ss_cold in a short deck of the macro with the schematic cells. In the bench with the drawn cells (run G) the ramp case at ff_hot still overshot by 25.2%, because growth there only starts near the end of the ramp, after the timeout has begun; the overshoot row stays open for that case (open).
+
+Detector reading moved with temperature
+---------------------------------------
+
+- Seen: r1_detector read -6.0% at 105 C at tt and -8.0% at 105 C at ss_cold against its 4.4%, while every corner was within 1.4% at 27 C (run D).
+- Cause: two things. The replica ran at six times one follower's mean current. Its offset against the bursting followers stops moving with temperature where that ratio is about e^-0.5 times the burst-to-mean ratio (4.7 at 27 C), so near 2.9, and at six pk - rep moved by 8.6 mV from -40 to 105 C at tt. The 1u/2u pk reset switch also leaked 13 nA at ff and 105 C, a sixth of the discharge current (4.4 nA at tt, 1.3 nA at ss), which pulled pk 5 mV low and made the corners disagree at 105 C.
+- Attempt 1: the replica and release followers carry 3 units each, the replica gate sits on a tap 18.75 mV under vamp to take up the coupling divider and the offset left at that ratio, the release gate 31.25 mV under it, and the reset is two 0.3u/0.13u devices in series (0.25 nA at ff and 105 C). The spread over temperature fell to about 1.3 mV, but the 27 C error read +2.0% at tt and +2.6% at ff_hot, so the tap was moved.
+- Attempt 2 (the fix): the replica tap sits 20.3 mV under vamp, because rep moves about 0.89 mV per mV of tap. r1_detector then read -1.34 to +1.17% at every corner and temperature, rel stayed 27.3 to 28.2 mV under rep, and amp read 254.2, 252.3 and 246.4 mV at tt, ss_cold and ff_hot against 250.9, 260.2 and 242.5 mV before (`signoff sim` of r1_detector and amp at each corner on the schematic detector, without mismatch).
+
+Inputs out of saturation at ff_hot (open)
+-----------------------------------------
+
+- Seen: r5_headroom at ff_hot read -44 and -40 mV on the gm1 and gm2 inputs, -23 and -26 mV on their tails and -65 mV on the gm4 inputs, while tt and ss_cold passed (run D).
+- Cause: with the gate 135 mV above the drain at a peak, an input entry needs a threshold near 0.23 V (0.25 V for gm4 at balance) whatever its W/L, and long sg13_lv NMOS have 0.15 to 0.18 V at ff and 105 C. The constant-gm current also rises from 14 to 20.7 uA there, which puts the 5u/4u inputs in strong inversion (their V_P - V_S rises 116 mV against 34 mV of V_DS) and takes the tails' headroom. The PTAT shift of ota_agc covers about a third of gm4's threshold fall.
+- Attempt 1: ota inputs 40u/0.5u in 1 um fingers (where this kit's threshold is highest) with the degeneration halves at 141u for the same Gm1, ota_agc inputs 10u/0.35u. Every entry passed, worst +11.9 mV at ff_hot, +86 mV at tt and +34 mV at ss_cold, but the short inputs' low Early voltage raised the losses from 21.8 to 30.4% of Gm1 at tt and from 36.6 to 48.7% at ff_hot. Not kept.
+- Attempt 2: as attempt 1 with ota_agc inputs 20u/0.3u and 156k shift resistors, for gm4's matching. The worst entry was +13.8 mV at ff_hot, but in the amp bench at tt the preset and boost no longer gave growth, the start ended on its timeout and the amplitude read 119 and 204 mV in two mismatch samples. Not kept.
+- Attempt 3: as attempt 2 with the ota_agc degeneration at 2 x 67k, which raised Gm4 at full steering from 20.2 to 25.7 uS at tt. Headroom passed and agc_reach rose to 61, 42 and 65%. The amplitude read 246 to 252 mV at tt and 234 to 241 mV at ff_hot in two samples, but at ff_hot growth started only on the timeout and the envelope peaked about 73% over its settled value, against under 1% in the design. Not kept.
+- These attempts changed sizes only, with the drawn cells' capacitance back-annotated onto the new sizes, in r5_headroom, r3_reach and amp. Closing the row needs a change of topology for gm1 and gm2 (an input shift referred to a replica device, or cascoded inputs), with the start retuned to the losses it brings. The headroom row stays on the open list with its figure.
+
+Operating point needed the transient fallback
+---------------------------------------------
+
+- Seen: with en low, the macro's operating point at ss_cold failed dynamic and true gmin stepping and source stepping, and ngspice fell back to a transient operating point. signoff noted the fallback for loop, amp and thd.
+- Cause: with the bias off, the tails, the zero-current diodes (pb, pg, px in ota, pb in ota_agc, the consumers' diodes on every bias output, vpre, cpd and cd1 in the integrator, tpd in the detector), tcm, pr and the comparator's outputs were held only by off devices, whose leakage at ss and -40 C is below gmin.
+- Attempt 1: NMOS pull-downs on every bias output and on the four core nodes. The operating point still fell back at ss_cold. With n1 grounded, the slicer's input pair is off and its cross-coupled load floats at zero current.
+- Fix: power-down switches in every block, gated by en or enb, that hold each of those nodes at a rail while en is low: NMOS 0.3u/0.13u to vss (about 1 nA off at ff_hot) and PMOS 0.5u/1u to vdd (about 0.2 nA). n1 is lifted and n2 grounded in osc_core. tcm and pr in ota, and pra and prb in ota_agc, go to vdd, because the devices above them have their gates on vcm or on n2. The operating point then converged without the fallback at tt, ss_cold and ff_hot with en low, and at ss_cold with mismatch for seeds 1 to 10, 13, 18 and 21 (short decks of the macro). A scan of 24 seeds with the switches in ota, ota_agc, bias and osc_core alone still fell back for 5 of them, which the integrator's and detector's switches mended.
+
+Power-down state latched at ff_hot
+----------------------------------
+
+- Seen: with the first set of power-down switches, the operating point with en low at ff_hot had n2 at 1.05 V, n1 at 0.13 V and 1.8 mA from the supply, and a transient from it stayed there.
+- Cause: pra and prb were grounded. With n2 up, the cascodes of ota_agc's load reference pulled pb down, the loads turned on and held n2 up against its 0.3u/0.13u pull-down.
+- Fix: pra and prb are lifted to vdd. The latched state is gone and the supply current with en low is 8.9 uA at tt, 5.5 uA at ss_cold and 15.8 uA at ff_hot (transient of the macro with en low, 40 to 50 us).
+
+Supply current with en low
+--------------------------
+
+- Seen: with en low the macro drew 69 uA at tt before the power-down work (operating point of the macro at commit 9ab05e1's schematic).
+- Cause: the detector's reset held pk at vss while the coupling nodes, and so the followers' gates, sat at vcm, and the two followers drew 24 uA each through two minimum-length reset devices. A first clamp that grounded the comparator's output drew 35 uA more through the comparator's input pair.
+- Fix: the reset is two 0.3u/20u devices in series, which hold pk near vcm - Vgs at about 0.5 uA, and the comparator's outputs are lifted to vdd. The remaining 8.9 uA at tt flows from the vset diode and the integrator's pair into the clear switches on vctl, because the preset switches stay on while en is low. Gating the preset switches with en would remove it. No limit of the specification covers this current, and the item stays on the open list.

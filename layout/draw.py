@@ -318,6 +318,9 @@ def ota(sheet):
         "XMpb": (48, 4, 4), "XMloadp": (151.2, 4, 12), "XMloadn": (151.2, 4, 12),
         "XMcmp": (48, 4, 4), "XMcmn": (48, 4, 4),
         "XMcmsense": (10, 1, 1), "XMcmref": (10, 1, 1), "XMpg": (24, 4, 2), "XMpx": (24, 4, 2),
+        "XMoffibias": (0.3, 0.13, 1), "XMoffsp": (0.3, 0.13, 1), "XMoffsn": (0.3, 0.13, 1),
+        "XMoffpb": (0.5, 1, 1), "XMoffpg": (0.5, 1, 1), "XMoffpx": (0.5, 1, 1),
+        "XMofftcm": (0.5, 1, 1), "XMoffpr": (0.5, 1, 1),
         "XRdeg": (1, 115, 2),       # w, l of each half, segments per half
         "XRsense": (0.5, 1460, 20),
         "XCsense": 8.2,
@@ -330,6 +333,9 @@ def ota(sheet):
     # TRANSISTORS
     w_in, l_in, _ = SIZE["XMinp"]
     nmos_row = [
+        device("XMoffibias", n, "ibias", "enb", "vss"),
+        device("XMoffsp", n, "sp", "enb", "vss"),
+        device("XMoffsn", n, "sn", "enb", "vss"),
         device("XMdiode", n, "ibias", "ibias", "vss"),
         device("XMref", n, "pr", "ibias", "vss"),
         device("XMrc", n, "pb", "vcm", "pr"),
@@ -348,9 +354,14 @@ def ota(sheet):
         device("XMpb", p, "pb", "pb", "vdd"),
         device("XMloadn", p, "outn", "pb", "vdd"),
         device("XMcmn", p, "outn", "pg", "vdd"),
+        device("XMoffpx", p, "px", "en", "vdd"),
+        device("XMoffpg", p, "pg", "en", "vdd"),
+        device("XMoffpb", p, "pb", "en", "vdd"),
+        device("XMofftcm", p, "tcm", "en", "vdd"),
+        device("XMoffpr", p, "pr", "en", "vdd"),
     ]
-    nets = ["ibias", "pr", "tcm", "sp", "sn", "smid", "inp", "inn", "vcm", "cm",
-            "px", "pg", "outp", "outn", "pb"]
+    nets = ["enb", "ibias", "pr", "tcm", "sp", "sn", "smid", "inp", "inn", "vcm", "cm",
+            "px", "pg", "outp", "outn", "pb", "en"]
     bottom, top, right_n, right_p, upper = amplifier(sheet, nmos_row, pmos_row, nets)
     channel = ["vss"] + nets
 
@@ -372,7 +383,7 @@ def ota(sheet):
     capacitor(sheet, right_p + size + 12.0, top + 2.0, size, "outn", "cm")
 
     sheet.route()
-    ports(sheet, ("inp", "inn", "outp", "outn", "ibias", "vcm"), upper)
+    ports(sheet, ("inp", "inn", "outp", "outn", "ibias", "vcm", "en", "enb"), upper)
 
 
 def ota_agc(sheet):
@@ -382,6 +393,8 @@ def ota_agc(sheet):
         "XMrefa": (9.5, 4, 1), "XMrefb": (9.5, 4, 1), "XMrca": (6.25, 1, 1), "XMrcb": (6.25, 1, 1),
         "XMinp": (10, 1, 1), "XMinn": (10, 1, 1),
         "XMpb": (120, 4, 8), "XMloadp": (120, 4, 8), "XMloadn": (120, 4, 8),
+        "XMoffibias": (0.3, 0.13, 1), "XMoffsp": (0.3, 0.13, 1), "XMoffsn": (0.3, 0.13, 1),
+        "XMoffpra": (0.5, 1, 1), "XMoffprb": (0.5, 1, 1), "XMoffpb": (0.5, 1, 1),
         "XRshift": (0.5, 233, 4),   # w, l, segments
         "XRdeg": (1, 350, 10),      # w, l of each half, segments per half
     }
@@ -393,6 +406,9 @@ def ota_agc(sheet):
     # TRANSISTORS
     w_in, l_in, _ = SIZE["XMinp"]
     nmos_row = [
+        device("XMoffibias", n, "ibias", "enb", "vss"),
+        device("XMoffsp", n, "sp", "enb", "vss"),
+        device("XMoffsn", n, "sn", "enb", "vss"),
         device("XMdiode", n, "ibias", "ibias", "vss"),
         device("XMshiftp", n, "gp", "ibias", "vss"),
         device("XMrefa", n, "pra", "ibias", "vss"),
@@ -405,11 +421,14 @@ def ota_agc(sheet):
         device("XMshiftn", n, "gn", "ibias", "vss"),
     ]
     pmos_row = [
+        device("XMoffpra", p, "pra", "en", "vdd"),
+        device("XMoffprb", p, "prb", "en", "vdd"),
         device("XMloadp", p, "outp", "pb", "vdd"),
         device("XMpb", p, "pb", "pb", "vdd"),
         device("XMloadn", p, "outn", "pb", "vdd"),
+        device("XMoffpb", p, "pb", "en", "vdd"),
     ]
-    nets = ["ibias", "pra", "prb", "sp", "sn", "smid", "inp", "inn", "gp", "gn", "outp", "outn", "pb"]
+    nets = ["enb", "ibias", "pra", "prb", "sp", "sn", "smid", "inp", "inn", "gp", "gn", "outp", "outn", "pb", "en"]
     bottom, top, right_n, right_p, upper = amplifier(sheet, nmos_row, pmos_row, nets)
     channel = ["vss"] + nets
 
@@ -426,7 +445,7 @@ def ota_agc(sheet):
     resistors(sheet, "rppd", x + 3.0, res_top, w_shift, l_shift / pieces, order, 2.0, channel)
 
     sheet.route()
-    ports(sheet, ("inp", "inn", "outp", "outn", "ibias"), upper)
+    ports(sheet, ("inp", "inn", "outp", "outn", "ibias", "en", "enb"), upper)
 
 
 def unit_slots(columns, rows):

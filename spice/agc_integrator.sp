@@ -1,5 +1,5 @@
 * AGC integrator with NMOS inputs, start boost and preset, and the steering pair for gm3 and gm4
-.subckt agc_integrator pk rep rel ibagc igm3 igm4 ibias en vdd vss
+.subckt agc_integrator pk rep rel rdy ibagc igm3 igm4 ibias en vdd vss
 
 * REFERENCE
 XMref ibias ibias vss vss sg13_lv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -62,52 +62,59 @@ XMc2 cout rel cts vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 XMcl1 cd1 cd1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMcl2 cout cd1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * cout swings between the tail (about pk - Vgs) and vdd, so the second stage is a PMOS against
-* a 1 uA sink: coutb falls once pk is a few mV above rel. A 250 nA sink left coutb at
-* 0.87 V against the pull-up at ss_cold, so the start never ended there.
+* a 500 nA sink: coutb falls once pk is a few mV above rel. Its gate drive at cout's low level
+* is only 0.4 V at 1 V of supply, where a 1 uA sink won at ff_hot and released the start during
+* a supply ramp.
 XMg2p coutb cout vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMg2n coutb ibias vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* weak pull-up holds coutb high until the comparator is biased, so nothing releases while the
-* bias is still starting after en
-XMpu coutb vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* NO-BIAS CLAMP
-* cout floats while the comparator has no tail current, and a high cout would release at the
-* first edge of en. nob stays high until ibias carries current, and holds cout low until then.
-XMnpu nob vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMndet nob ibias vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; 0.4 uA at 2u lost to the pull-up at ss, 1.32 V and -40 C
-XMnf cout nob vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMg2n coutb ibias vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* POWER-DOWN
+* While en is low the comparator's outputs and the zero-current diodes vpre, cpd and cd1 were held
+* only by leakage, under gmin at ss_cold, so the macro's operating point needed ngspice's
+* transient fallback.
+XMpdc cout en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; to vdd, as grounding cout drew 35 uA through the input pair
+XMpdb coutb en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpdv vpre en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; about 0.2 nA off at ff_hot
+XMpdp cpd en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpdd cd1 en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * START LATCH
-* q high holds the preset and the boost; en low sets it and the capacitors set it at power-up
+* q high holds the preset and the boost. hold sets it while en is low and until the detector is
+* ready, which is also what keeps it set through a slow supply ramp with en high.
 XMi2p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMi2n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* release = nor(coutb and late, enb)
+* hold = nand(en, rdy)
+XMh1p hold en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMh2p hold rdy vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMh1n hold en hx vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMh2n hx rdy vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* release = nor(coutb and late, hold)
 XMr1p rx coutb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr3p rx late vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMr2p release enb rx vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr2p release hold rx vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMr1n release coutb rn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMr3n rn late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMr2n release enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMr2n release hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * q = nor(release, qb)
 XMq1p qx release vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMq2p q qb qx vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMq1n q release vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMq2n q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* qb = nor(enb, q)
-XMb1p bx enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* qb = nor(hold, q)
+XMb1p bx hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMb2p qb q bx vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMb1n qb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMb1n qb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMb2n qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCq q vdd cap_cmim w=5u l=5u
-XCqb qb vss cap_cmim w=5u l=5u
 
 * START TIMEOUT
-* late falls about 110 us after the bias is up and ends the start if pk has not reached rel by
-* then. At ff, 1.08 V and 105 C the losses grow past what the preset and boost cover, and
-* without it the start never ended and the oscillation died. The integrator then takes over.
+* late falls about 110 us after the detector is ready at tt and 55 us at ff_hot, and ends the
+* start if pk has not reached rel by then. At ff, 1.08 V and 105 C the losses grow past what
+* the preset and boost cover, and without it the start never ended and the oscillation died.
+* The integrator then takes over. A timeout twice as long held the start there so long that
+* the drift bench's points at 1.08 V and 105 C had not settled, or not started, by 150 us.
 XMtop tmo cpd vdd vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 25 nA
 XCtmo tmo vss cap_cmim w=57.7u l=57.7u
-XMtor tmo enb tox vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMtors tox enb vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMtor tmo hold tox vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMtors tox hold vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMtip late tmo vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; long, to limit the crowbar current while tmo ramps
 XMtin late tmo vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

@@ -2,9 +2,9 @@
 .subckt maaratone outp outn vcm vamp en b0 b1 b2 b3 b4 b5 b6 osc vdd vss
 
 Xbias en ib1 ib2 ibagc ibpd ibint ibsl vdd vss bias
-Xcore n1p n1n outp outn vcm b0 b1 b2 b3 b4 b5 b6 ib1 ib2 igm3 igm4 vdd vss osc_core
-Xpd outp outn vcm vamp pk rep rel ibpd en vdd vss peak_detector
-Xagc pk rep rel ibagc igm3 igm4 ibint en vdd vss agc_integrator
+Xcore n1p n1n outp outn vcm b0 b1 b2 b3 b4 b5 b6 ib1 ib2 igm3 igm4 en vdd vss osc_core
+Xpd outp outn vcm vamp pk rep rel rdy ibpd en vdd vss peak_detector
+Xagc pk rep rel rdy ibagc igm3 igm4 ibint en vdd vss agc_integrator
 Xsl n1p n1n osc ibsl vdd vss slicer
 
 * WIRE LOADS

@@ -1,5 +1,5 @@
 * gm1 and gm2 integrator OTA: rppd-degenerated NMOS pair, split PMOS loads, resistive-sense CMFB
-.subckt ota inp inn outp outn ibias vcm vdd vss
+.subckt ota inp inn outp outn ibias vcm en enb vdd vss
 
 * BIAS MIRROR
 * 2.5 uA in; L=4u because the tails' output resistance sits in parallel with the degeneration
@@ -45,4 +45,16 @@ XMcmsense px cm tcm vss sg13_lv_nmos w=10u l=1u ng=1 as=1.7p ad=1.7p ps=20.68u p
 XMcmref pg vcm tcm vss sg13_lv_nmos w=10u l=1u ng=1 as=1.7p ad=1.7p ps=20.68u pd=20.68u
 XMpg pg pg vdd vdd sg13_lv_pmos w=24u l=4u ng=2 as=8.16p ad=4.08p ps=49.4u pd=24.7u
 XMpx px px vdd vdd sg13_lv_pmos w=24u l=4u ng=2 as=8.16p ad=4.08p ps=49.4u pd=24.7u   ; same drain voltage for both sense devices
+
+* POWER-DOWN
+* tcm and pr are lifted to vdd, not grounded: XMcmref and XMrc have their gates on vcm, and
+* with a grounded source they would draw current from the PMOS gates held at vdd.
+XMoffibias ibias enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; minimum L has the higher threshold, about 1 nA at ff_hot
+XMoffsp sp enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMoffsn sn enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMoffpb pb en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; L=1u, about 0.2 nA at ff_hot
+XMoffpg pg en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMoffpx px en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMofftcm tcm en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMoffpr pr en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends ota

@@ -1,5 +1,5 @@
 * gm3 and gm4 cell: rppd-degenerated NMOS pair with PTAT input shift, loads mirrored from its own tail
-.subckt ota_agc inp inn outp outn ibias vdd vss
+.subckt ota_agc inp inn outp outn ibias en enb vdd vss
 
 * BIAS MIRROR
 * 2.5 uA in at balance, 0 to 5 uA as the AGC steers it; L=4u for output resistance and matching
@@ -36,4 +36,15 @@ XRdegb smid sn vss rppd w=1u l=350u b=0
 XMpb pb pb vdd vdd sg13_lv_pmos w=120u l=4u ng=8 as=27.3p ad=22.8p ps=153.64u pd=123.04u
 XMloadp outp pb vdd vdd sg13_lv_pmos w=120u l=4u ng=8 as=27.3p ad=22.8p ps=153.64u pd=123.04u
 XMloadn outn pb vdd vdd sg13_lv_pmos w=120u l=4u ng=8 as=27.3p ad=22.8p ps=153.64u pd=123.04u
+
+* POWER-DOWN
+* pra and prb are lifted to vdd, not grounded. Grounded, they let the cascodes pull pb down as
+* soon as n2 rose, and at ff_hot the operating point with en low latched with n2 at 1.05 V
+* and 1.8 mA through the loads.
+XMoffibias ibias enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; minimum L leaks least, about 1 nA at ff_hot
+XMoffsp sp enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMoffsn sn enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMoffpra pra en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMoffprb prb en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMoffpb pb en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends ota_agc

@@ -12,7 +12,7 @@ cmfb = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(cmfb)
 
 CELL = """* two cells
-.subckt ota inp inn outp outn ibias vcm vdd vss
+.subckt ota inp inn outp outn ibias vcm en enb vdd vss
 XMinp outn inp sp vss sg13_lv_nmos w=40u l=2u ng=4
 + as=3.4p ad=5.1p ps=43.4u pd=45.1u
 XRsensep outp cm vss rhigh w=0.5u l=1460u b=0
@@ -20,7 +20,7 @@ XMcmsense vdd cm tcm vss sg13_lv_nmos w=10u l=1u ng=1
 + as=1.7p ad=1.7p ps=20.68u pd=20.68u
 XMcmref pg vcm tcm vss sg13_lv_nmos w=10u l=1u ng=1 as=1.7p ad=1.7p ps=20.68u pd=20.68u
 .ends ota
-.SUBCKT ota_agc inp inn outp outn ibias vcm vdd vss
+.SUBCKT ota_agc inp inn outp outn ibias en enb vdd vss
 XMCMSENSE vdd cm tcm vss sg13_lv_nmos w=10u l=1u
 .ENDS
 """
@@ -49,7 +49,7 @@ def two_pole_margin(gain, first, second):
 def test_copy_moves_the_sense_gate_to_a_new_port():
     copy = cmfb.open_loop_copy(CELL, "ota")
     lines = copy.splitlines()
-    assert lines[0] == ".subckt ota_cmopen inp inn outp outn ibias vcm vdd vss cm cmg"
+    assert lines[0] == ".subckt ota_cmopen inp inn outp outn ibias vcm en enb vdd vss cm cmg"
     assert lines[-1] == ".ends ota_cmopen"
     sense = [line for line in lines if line.startswith("XMcmsense")]
     assert sense == ["XMcmsense vdd cmg tcm vss sg13_lv_nmos w=10u l=1u ng=1 as=1.7p ad=1.7p ps=20.68u pd=20.68u"]
@@ -201,13 +201,20 @@ def test_n2_case_loads_gm2_with_one_gm3_and_two_gm4_cells():
         tag = f"{copy}1"
         agc = [line for line in lines if line.endswith(" ota_agc") and f"_{tag} " in line]
         assert agc == [
-            f"Xgm3_{tag} outp_{tag} outn_{tag} outn_{tag} outp_{tag} igm3_{tag} vdd 0 ota_agc",
-            f"Xgm4a_{tag} outp_{tag} outn_{tag} outp_{tag} outn_{tag} igm4_{tag} vdd 0 ota_agc",
-            f"Xgm4b_{tag} outp_{tag} outn_{tag} outp_{tag} outn_{tag} igm4_{tag} vdd 0 ota_agc",
+            f"Xgm3_{tag} outp_{tag} outn_{tag} outn_{tag} outp_{tag} igm3_{tag} en enb vdd 0 ota_agc",
+            f"Xgm4a_{tag} outp_{tag} outn_{tag} outp_{tag} outn_{tag} igm4_{tag} en enb vdd 0 ota_agc",
+            f"Xgm4b_{tag} outp_{tag} outn_{tag} outp_{tag} outn_{tag} igm4_{tag} en enb vdd 0 ota_agc",
         ]
         assert f"Igm4_{tag} vdd igm4_{tag} dc 2.5e-06" in lines
-        assert f"X{tag} inp_{tag} inn_{tag} outp_{tag} outn_{tag} ib_{tag} vcm_{tag} vdd 0 y_{tag} x_{tag} ota_cmopen" in lines
+        assert f"X{tag} inp_{tag} inn_{tag} outp_{tag} outn_{tag} ib_{tag} vcm_{tag} en enb vdd 0 y_{tag} x_{tag} ota_cmopen" in lines
     assert "Iz_b1 0 x_b1 dc 0 ac 1" in lines
+
+
+def test_deck_holds_every_cell_enabled():
+    deck = cmfb.build_deck("* header", Path("cells.spice"), "* copy", cmfb.CASES, "ac.txt")
+    lines = deck.splitlines()
+    assert "Ven en 0 {vdd}" in lines
+    assert "Venb enb 0 0" in lines
 
 
 def test_n1_case_has_no_ota_agc():

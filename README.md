@@ -23,52 +23,52 @@ The core is a fully differential OTA-C quadrature oscillator. A peak detector an
    bias (constant-gm on rppd, start-up leg, en) --> every bias current
 ```
 
-The amplitude loop is the second revision of the plan. The detector is AC-coupled to n2 and re-biased to vcm, so it reads the amplitude about vcm whatever the common mode and differential DC of n2, and both followers charge one hold capacitor. A replica follower on vamp gives rep, and a release follower on a tap 3/4 of the way from vcm to vamp gives rel. At enable the integrator is preset near its equilibrium steering and held, and a start boost shifts the steering toward gm4 so the envelope grows 10 to 25% a cycle. The first time pk reaches rel (or, failing that, about 110 us after the bias is up) the boost is removed and the integrator takes over. Until the bias is up and n2's common mode has settled (a 6 us timer), the coupling nodes are held at vcm and pk is held low, so nothing can end the start early. gm1's CMFB sets n1's common mode and gm2's sets n2's; the ota_agc cells have no common-mode loop of their own.
+The amplitude loop is the second revision of the plan. The detector is AC-coupled to n2 and re-biased to vcm, so it reads the amplitude about vcm whatever the common mode and differential DC of n2, and both followers charge one hold capacitor. A replica follower on a tap 20 mV under vamp gives rep, and a release follower on a tap a further 31 mV down gives rel. At enable the integrator is preset near its equilibrium steering and held, and a start boost shifts the steering toward gm4 so the envelope grows 10 to 25% a cycle. The first time pk reaches rel (or, failing that, about 110 us after the detector is ready at tt and 55 us at ff_hot) the boost is removed and the integrator takes over. Until the bias is up, the supply is above about 0.97 V and n2's common mode has settled (a 6 us timer), the coupling nodes are held at vcm, pk is held low and the start latch is held set, so nothing can end the start early, also on a slow supply ramp with en high. gm1's CMFB sets n1's common mode and gm2's sets n2's; the ota_agc cells have no common-mode loop of their own.
 
 ## Results
 
-The figures come from `signoff run signoff/maaratone.toml` of commit ad67025 (run D) unless a row says otherwise. ota, ota_agc and trim_array are drawn and simulated back-annotated (extracted, section Drawn cells); the detector, integrator, bias and slicer are schematic with estimated wire loads. No figure comes from a model yet. The corners are tt (27 C, 1.2 V), ss_cold (ss, wcs passives, -40 C, 1.08 V) and ff_hot (ff, bcs passives, 105 C, 1.32 V).
+The figures come from `signoff run signoff/maaratone.toml` of the working tree that became the commit after 9ab05e1 (run G) unless a row says otherwise. ota, ota_agc and trim_array are drawn and simulated back-annotated (extracted, section Drawn cells); the detector, integrator, bias and slicer are schematic with estimated wire loads. No figure comes from a model yet. The corners are tt (27 C, 1.2 V), ss_cold (ss, wcs passives, -40 C, 1.08 V) and ff_hot (ff, bcs passives, 105 C, 1.32 V).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 | --- | --- | --- | --- | --- | --- |
-| function_typical: trimmed frequency error, whole loop | ±1% | +0.02% (code 59) | | | met, extracted |
-| function: the same at each corner | ±1% | +0.02% | +0.16% (code 30) | +0.24% (code 93) | met, extracted |
-| freq_trimmed: at 27 C and 1.2 V | ±1% | (function_typical) | -0.00% (code 28) | +0.08% (code 100) | met, extracted |
-| drift with the code held, four corners of the box | ±4% | +1.6, -3.3, +2.4, -2.1% | +1.3, -2.5, +2.2, -1.3% | +1.9, -3.9, +2.7, -2.5% | met, extracted (stretch ±2% missed) |
-| amplitude, 8 mismatch samples | 225 to 275 mV | 246.6 to 253.8 mV | 256.1 to 263.1 mV | 236.9 to 245.2 mV | met, extracted |
-| THD at codes 64 and 0 | -35 dBc | -56.3, -57.1 dBc | -49.5, -50.1 dBc | -48.9, -49.4 dBc | met, extracted (stretch -45 dBc also met) |
-| startup_settle: enable, ramp, re-enable, en falling in growth, enable after 1 ms | 100 cycles | 40, 127, 40, 43, 41 | 47, 36, 47, 45, 48 | 35, 75, 36, 31, 37 | not met (ramp at tt) |
-| startup_overshoot, the same cases | 20% | 15.9, 156, 15.9, 16.6, 15.2% | 0.0% in each | 6.0, 180, 7.2, 6.4, 7.9% | not met (ramp) |
-| supply current | 200 uA | 141.5 uA | | | met, extracted |
+| function_typical: trimmed frequency error, whole loop | ±1% | -0.08% (code 59) | | | met, extracted |
+| function: the same at each corner | ±1% | -0.08% | +0.08% (code 30) | +0.17% (code 93) | met, extracted |
+| freq_trimmed: at 27 C and 1.2 V | ±1% | (function_typical) | -0.11% (code 28) | -0.01% (code 100) | met, extracted |
+| drift with the code held, four corners of the box | ±4% | +1.6, -3.4, +2.4, -2.0% | +1.3, -2.7, +2.2, -1.1% | +1.9, -3.9, +2.7, -2.5% | met, extracted (stretch ±2% missed) |
+| amplitude, 8 mismatch samples | 225 to 275 mV | 249.7 to 256.7 mV | 247.9 to 255.0 mV | 242.8 to 249.9 mV | met, extracted |
+| THD at codes 64 and 0 | -35 dBc | -56.2, -57.2 dBc | -50.5, -51.3 dBc | -48.5, -49.2 dBc | met, extracted (stretch -45 dBc also met) |
+| startup_settle: enable, ramp, re-enable, en falling in growth, enable after 1 ms | 100 cycles | 32, 36, 39, 32, 33 | 46, 35, 46, 47, 48 | 30, 34, 29, 29, 31 | met, extracted |
+| startup_overshoot, the same cases | 20% | 11.5, 13.5, 13.3, 12.1, 11.5% | 0.0% in each | 2.3, 25.2, 1.9, 2.7, 3.2% | not met (ramp at ff_hot) |
+| supply current | 200 uA | 141.4 uA | | | met, extracted |
 | model agreement | ±2% | no model yet | | | not built |
-| cmfb phase margin, gm1's loop and n2's loop with the ota_agc cells | 45 deg | 63.6, 64.5 | 70.2, 71.4 | 55.9, 57.4 | met, extracted |
+| cmfb phase margin, gm1's loop and n2's loop with the ota_agc cells | 45 deg | 64.6, 65.3 | 71.6, 72.6 | 56.4, 57.8 | met, extracted |
 | bias start-up, enable edge and supply ramp | 10 us | 1.34, 0 | 2.14, 0 | 1.19, 0 | met, schematic |
 
-The start-up cases print the amplitude at release too: 91 to 93% of the final amplitude at tt, 92 to 96% at ss_cold and 73 to 76% at ff_hot, except the ramp case, where the latch is never set.
+The start-up cases print the amplitude at release too: 91 to 95% of the final amplitude at tt, 95 to 96% at ss_cold and 84 to 86% at ff_hot, except the ramp case at ff_hot, where the start timeout ends the start at 46%. With en low the macro draws 8.9 uA at tt, 5.5 uA at ss_cold and 15.8 uA at ff_hot (a transient of the macro with en low, outside the project's benches); no row covers it, and the path that remains is on the open list.
 
 Review rows of the project's own:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 | --- | --- | --- | --- | --- | --- |
-| agc_reach (R3) | margin above 0 | 50.4% | 50.8% | 36.5% | met |
+| agc_reach (R3) | margin above 0 | 50.0% | 50.5% | 36.0% | met |
 | headroom (R5) | 0 mV | 11 mV worst | 34 mV worst | -65 mV (gm4 inputs), gm1 and gm2 inputs and tails short | not met |
-| r1_detector (R1), at -40, 27 and 105 C | ±4.4% | +3.7, -0.8, -6.0% | +3.2, -1.4, -8.0% | +4.4, +0.1, -1.6% | not met |
-| r2_offset (R2) | ±0.5% | 0% | 0% | 0% | met |
+| r1_detector (R1), at -40, 27 and 105 C | ±4.4% | +0.6, +0.5, -0.7% | +0.1, -0.0, -1.3% | +1.3, +1.3, +0.2% | met |
+| r2_offset (R2), r1_detector's dc_shift_pct at the three temperatures | ±0.5% | 0% | 0% | 0% | met |
 
-Run E is `.ci/run` on a clean clone of commit 2d96545 with an empty HOME: exit 0 after 41.6 minutes (261 CPU minutes), SIGNOFF OPEN for signoff/maaratone.toml with every failure on signoff/pending, and the same figures as run D except the loop at ff_hot, which ended on code 94 (a neighbour of run D's 93) at -0.05%. The drawn cells' own configurations pass (signoff/ota.toml, signoff/ota_agc.toml, signoff/trim_array.toml, SIGNOFF PASS in run E): ota's Gm 26.3 uS, ota_agc's 10.1 uS and the array's step at the major carry 60.4 fF at tt, extracted.
+The drawn cells' own configurations pass (signoff/ota.toml, signoff/ota_agc.toml and signoff/trim_array.toml, SIGNOFF PASS on the working tree of run G). Run H, the CI run on a clean clone of this commit, is recorded in the commit's notes, not here, because this file is part of what it checks.
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `spice/`, except `trim_array.sp`, which `spice/gen_trim_array.py` types out. The parents `osc_core` and `maaratone` carry estimated loads for the wiring between the blocks.
+Each block is one hand-written SPICE subcircuit in `spice/`, except `trim_array.sp`, which `spice/gen_trim_array.py` types out. The parents `osc_core` and `maaratone` carry estimated loads for the wiring between the blocks. osc_core also holds n1 at vdd and n2 at vss while en is low. Every block has power-down switches that hold its high-impedance nodes at a rail while en is low, so that the macro's operating point converges without ngspice's transient fallback (doc/failures.rst).
 
 | Block | Ports | Function | Drawn |
 | --- | --- | --- | --- |
-| ota | inp inn outp outn ibias vcm vdd vss | gm1 and gm2: NMOS pair (W/L 5/4, Vgs 0.44 V at tt) with two tails and rppd degeneration, split PMOS loads whose reference is cascoded to the tails' drain voltage, resistive-sense CMFB with feed-forward capacitors | yes |
-| ota_agc | inp inn outp outn ibias vdd vss | gm3 and gm4: the same pair with heavier degeneration, its gates shifted down by a PTAT drop on rppd, loads mirrored from its own tail, no CMFB | yes |
+| ota | inp inn outp outn ibias vcm en enb vdd vss | gm1 and gm2: NMOS pair (W/L 5/4, Vgs 0.44 V at tt) with two tails and rppd degeneration, split PMOS loads whose reference is cascoded to the tails' drain voltage, resistive-sense CMFB with feed-forward capacitors, power-down switches | yes |
+| ota_agc | inp inn outp outn ibias en enb vdd vss | gm3 and gm4: the same pair with heavier degeneration, its gates shifted down by a PTAT drop on rppd, loads mirrored from its own tail, no CMFB, power-down switches | yes |
 | trim_array | p n b0 .. b6 vdd vss | fixed cap_cmim and binary-weighted 41.6 fF units per side, T-switches with the middle node pulled to vdd when off | yes |
-| peak_detector | inp inn vcm vamp pk rep rel ibias en vdd vss | AC coupling to vcm, two followers into one 12 pF hold capacitor, replica and release followers at 3 times the discharge current, ready timer, resets | no |
-| agc_integrator | pk rep rel ibagc igm3 igm4 ibias en vdd vss | NMOS-input integrator with zero resistor and ripple capacitor, level-shifted PMOS steering pair, release comparator, start latch with preset, boost and timeout | no |
-| bias | en ib1 ib2 ibagc ibpd ibint ibsl vdd vss | constant-gm cell on rppd with cascode, start-up leg, PMOS outputs | no |
+| peak_detector | inp inn vcm vamp pk rep rel rdy ibias en vdd vss | AC coupling to vcm, two followers into one 12 pF hold capacitor, replica and release followers on taps below vamp at 1.5 times the discharge current, supply detector, ready timer, resets | no |
+| agc_integrator | pk rep rel rdy ibagc igm3 igm4 ibias en vdd vss | NMOS-input integrator with zero resistor and ripple capacitor, level-shifted PMOS steering pair, release comparator, start latch held set until en and rdy, with preset, boost and timeout | no |
+| bias | en ib1 ib2 ibagc ibpd ibint ibsl vdd vss | constant-gm cell on rppd with cascode, start-up leg, PMOS outputs, each output grounded while en is low | no |
 | slicer | inp inn out ibias vdd vss | comparator with about 10 mV hysteresis on n1, CMOS output for osc | no |
 | trim_ctrl (rtl/) | clk rst_n en start osc code[6:0] done fail | trim search in the 16 MHz domain | logic |
 
@@ -113,25 +113,25 @@ The loop bench asserts start with en, so trim_ctrl's wait of 100 osc edges cover
 
 ngspice prints "XSPICE time is behind vtime" a few times in each loop run, each within 25 ns of a code change or of done. d_cosim advances trim_ctrl only when ngspice has solved a step and cuts the step to 33 ps after an output change, so ngspice can retry a step that ends before the logic's time. The logic has already clocked the edge that changed its output, and its output is scheduled at its own time plus the 100 ps delay, so the code reaches the arrays on time. A replayed clk edge carries the value the logic already holds and is ignored. A count could only move if an osc edge fell inside the retried span, which lasts at most about 22 ns, while the osc edge that ends a count lies two synchroniser cycles (about 125 ns) before the code change it causes. This was read from d_cosim's source (imr/ngspice) and checked in two loop runs at tt that both ended on code 73, the code the drift bench finds by simulating codes directly on the schematic.
 
-The start-up bench runs five cases side by side: the enable edge, a 100 us supply ramp with en high, a re-enable after 100 us low, en falling during growth, and an enable after 1 ms with the bias off. In every bench the 1 mV differential kick lands 12 us after the enable edge (or after the supply reaches 95%), once the core is biased, and settling is still counted in cycles from the edge.
+The start-up bench runs five cases side by side: the enable edge, a 100 us supply ramp with en high, a re-enable after 100 us low, en falling during growth, and an enable after 1 ms with the bias off. In every bench the 1 mV differential kick lands 12 us after the enable edge, once the core is biased, and settling is still counted in cycles from the edge. The ramp case kicks every 10 us from 70 to 100 us and at 107 us, because noise starts the growth as soon as the core has gain, which on the ramp comes at a different time at each corner; it counts settling from the supply at 95%.
 
 ## Bench times
 
-Minutes of each bench in run D, from the first to the last file of each run folder, with up to eight simulations sharing the 8 cores. Each ngspice run has one thread, so a run's minutes are close to its CPU minutes. drift runs two simulations at a time and startup three, so their CPU minutes are up to two and three times their figures here.
+Minutes of each bench in run G, from the first to the last file of each run folder. For drift and startup, which run two and three simulations at a time, the CPU column adds up their simulations. Run G shared the 8 cores with the crossings (about four more simulations) for its first 20 minutes, so these figures are high by up to half.
 
-| Bench | Runs | Minutes in all | Longest run |
-| --- | --- | --- | --- |
-| loop (tt, ss_cold, ff_hot, and ss_cold and ff_hot at 27 C, 1.2 V) | 5 | 69.5 | 14.7 |
-| thd (two macros, 300 us) | 3 | 58.0 | 21.5 |
-| amp (8 samples at 3 corners, 200 us) | 24 | 51.4 | 3.2 |
-| startup (five cases) | 3 | 32.6 | 11.7 |
-| drift (trimmed code, reference and four box corners) | 3 | 30.9 | 10.5 |
-| r1_detector | 3 | 9.1 | 3.3 |
-| current | 1 | 4.4 | 4.4 |
-| r2_offset, r3_reach, r5_headroom, bias, cmfb | 15 | 2.6 | 0.6 |
-| all | 57 | 258 | |
+| Bench | Runs | Minutes in all | CPU minutes | Longest run |
+| --- | --- | --- | --- | --- |
+| loop (tt, ss_cold, ff_hot, and ss_cold and ff_hot at 27 C, 1.2 V) | 5 | 87.2 | 87.2 | 18.0 |
+| thd (two macros, 190 us) | 3 | 55.1 | 55.1 | 20.6 |
+| amp (8 samples at 3 corners, 200 us) | 24 | 67.3 | 67.3 | 4.7 |
+| startup (five cases) | 3 | 43.9 | 124.6 | 15.5 |
+| drift (trimmed code, reference and four box corners) | 3 | 40.7 | 67.4 | 15.2 |
+| r1_detector (also gives r2_offset) | 3 | 10.9 | 10.9 | 3.8 |
+| current | 1 | 6.9 | 6.9 | 6.9 |
+| r3_reach, r5_headroom, bias, cmfb | 12 | 1.8 | 1.8 | 0.3 |
+| all | 54 | 314 | 421 | |
 
-The spec check of run D took 40 minutes on 8 cores, and the whole simulation load is about 260 to 320 core-minutes, over the 200 core-minutes that a 2-core CI machine allows within its 120 minutes and over the 30-minute aim on 8 cores. The loop bench stays under its 15-minute bound at its slowest corner, with little margin. The levers not yet pulled are the spans of thd (300 us, where the amplitude has settled by 150 us) and amp, and the remaining static devices of the trim arrays' drivers. The item stands in signoff/pending (ci-time). The CI run on a clean clone (run E, section Results) took 41.6 minutes and 261 CPU minutes in all.
+The spec check of run G took 44 minutes on 8 cores. thd now runs 190 us and measures from 130 us, where the THD agrees with the 200 to 300 us window of run D within 0.1 dB, and r2_offset reads r1_detector's dc_shift_pct instead of a bench of its own. The power-down switches and the supply detector added about 60 devices to the macro, which took back more than those levers gave. The load stays over the 200 core-minutes that a 2-core CI machine allows within its 120 minutes, over the 30-minute aim on 8 cores, and the loop's 15-minute bound, and the item stands in signoff/pending (ci-time).
 
 ## Open items
 
