@@ -9,6 +9,7 @@ Runs named here:
 - Run D: `signoff run signoff/maaratone.toml` of commit ad67025, the second revision with ota, ota_agc and trim_array drawn and back-annotated.
 - Run E: CI (`.ci/run`) on a clean clone of commit 2d96545 with an empty HOME, exit 0 after 41.6 minutes.
 - Runs F and G: `signoff run signoff/maaratone.toml` of the working tree with the supply detector, the power-down switches and the detector's new replica, before and after the start timeout was taken back (run G is the tree of the commit that follows 9ab05e1).
+- Run H: CI (`.ci/run`) on a clean clone of commit 23f6903 with an empty HOME, exit 0 after 43.9 minutes, with every figure equal to run G's.
 - Runs X1, X2 and X3: the crossings, doc/crossings.rst.
 - Schematic means the hand-written netlists with estimated wire loads; extracted means the drawn cells back-annotated (README, section Drawn cells).
 
@@ -164,7 +165,7 @@ Findings of the first whole circuit
      - minor
      - Start with en, stop 16 periods after done, freq_trimmed at ss_cold and ff_hot only, back-annotated extraction, trim units one instance per bit.
      - run G's run folders
-     - Not met: run G's spec check took 44 minutes on 8 cores and about 360 to 420 core-minutes (README, section Bench times).
+     - Not met: CI on a clean clone took 43.9 minutes on 8 cores and 298 CPU minutes (run H, README section Bench times).
    * - L9
      - Amplitude spread with mismatch.
      - major

@@ -55,7 +55,7 @@ Review rows of the project's own:
 | r1_detector (R1), at -40, 27 and 105 C | ±4.4% | +0.6, +0.5, -0.7% | +0.1, -0.0, -1.3% | +1.3, +1.3, +0.2% | met |
 | r2_offset (R2), r1_detector's dc_shift_pct at the three temperatures | ±0.5% | 0% | 0% | 0% | met |
 
-The drawn cells' own configurations pass (signoff/ota.toml, signoff/ota_agc.toml and signoff/trim_array.toml, SIGNOFF PASS on the working tree of run G). Run H, the CI run on a clean clone of this commit, is recorded in the commit's notes, not here, because this file is part of what it checks.
+The drawn cells' own configurations pass (signoff/ota.toml, signoff/ota_agc.toml and signoff/trim_array.toml, SIGNOFF PASS on the working tree of run G). Run H is `.ci/run` on a clean clone of commit 23f6903 with an empty HOME: exit 0 after 43.9 minutes and 298 CPU minutes (user and system time of the whole run), SIGNOFF OPEN for signoff/maaratone.toml with every failure on signoff/pending, SIGNOFF PASS for the three drawn cells, and every figure equal to run G's.
 
 ## Blocks
 
@@ -131,7 +131,7 @@ Minutes of each bench in run G, from the first to the last file of each run fold
 | r3_reach, r5_headroom, bias, cmfb | 12 | 1.8 | 1.8 | 0.3 |
 | all | 54 | 314 | 421 | |
 
-The spec check of run G took 44 minutes on 8 cores. thd now runs 190 us and measures from 130 us, where the THD agrees with the 200 to 300 us window of run D within 0.1 dB, and r2_offset reads r1_detector's dc_shift_pct instead of a bench of its own. The power-down switches and the supply detector added about 60 devices to the macro, which took back more than those levers gave. The load stays over the 200 core-minutes that a 2-core CI machine allows within its 120 minutes, over the 30-minute aim on 8 cores, and the loop's 15-minute bound, and the item stands in signoff/pending (ci-time).
+The spec check of run G took 44 minutes on 8 cores, and the whole CI run H 43.9 minutes and 298 CPU minutes, with the longest loop run at 16.4 minutes. The column of CPU minutes above overstates the load, because drift and startup run more simulations than signoff counts as jobs, so more than eight shared the cores at times. thd now runs 190 us and measures from 130 us, where the THD agrees with the 200 to 300 us window of run D within 0.1 dB, and r2_offset reads r1_detector's dc_shift_pct instead of a bench of its own. The power-down switches and the supply detector added about 60 devices to the macro, which took back more than those levers gave. The load stays over the 200 core-minutes that a 2-core CI machine allows within its 120 minutes, over the 30-minute aim on 8 cores, and the loop's 15-minute bound, and the item stands in signoff/pending (ci-time).
 
 ## Open items
 
