@@ -44,7 +44,7 @@ The figures come from `signoff run signoff/maaratone.toml` of the working tree t
 | cmfb phase margin, gm1's loop and n2's loop with the ota_agc cells | 45 deg | 64.6, 65.3 | 71.6, 72.6 | 56.4, 57.8 | met, extracted |
 | bias start-up, enable edge and supply ramp | 10 us | 1.34, 0 | 2.14, 0 | 1.19, 0 | met, schematic |
 
-The start-up cases print the amplitude at release too: 91 to 95% of the final amplitude at tt, 95 to 96% at ss_cold and 84 to 86% at ff_hot, except the ramp case at ff_hot, where the start timeout ends the start at 46%. With en low the macro draws 8.9 uA at tt, 5.5 uA at ss_cold and 15.8 uA at ff_hot (a transient of the macro with en low, outside the project's benches); no row covers it, and the path that remains is on the open list.
+The start-up cases print the amplitude at release too: 91 to 95% of the final amplitude at tt, 95 to 96% at ss_cold and 84 to 86% at ff_hot, except the ramp case at ff_hot, where the start timeout ends the start at 46%. With en low the macro draws 8.9 uA at tt, 5.5 uA at ss_cold and 15.8 uA at ff_hot (a transient of the macro with en low and the schematic cells, a short deck outside the project's benches); no row covers it, and the path that remains is on the open list.
 
 Review rows of the project's own:
 
