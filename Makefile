@@ -2,7 +2,7 @@ ROOT := $(abspath .)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl test loop signoff gds layout rules crossings check clean
+.PHONY: all rtl test loop signoff gds layout rules crossings check clean reset flow
 
 all: rtl
 
@@ -22,6 +22,13 @@ build/trim_ctrl_cosim.so: rtl/trim_ctrl_cosim.sv rtl/trim_ctrl.sv
 	cd build/verilator && ngspice vlnggen trim_ctrl_cosim.v trim_ctrl.v > vlnggen.log 2>&1
 	test -f build/verilator/trim_ctrl_cosim.so || { cat build/verilator/vlnggen.log; exit 1; }
 	cp build/verilator/trim_ctrl_cosim.so $@
+
+# RESET TEST AND FLOW
+reset:
+	bash tests/reset_check.sh
+
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # TESTS
 test: rtl

@@ -1,0 +1,2 @@
+module trim_ctrl (input logic clk
+endmodule
