@@ -2,7 +2,7 @@ ROOT := $(abspath .)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl test loop signoff gds layout rules crossings check clean
+.PHONY: all rtl test loop model model-deck signoff gds layout rules crossings check clean
 
 all: rtl
 
@@ -22,6 +22,20 @@ build/trim_ctrl_cosim.so: rtl/trim_ctrl_cosim.sv rtl/trim_ctrl.sv
 	cd build/verilator && ngspice vlnggen trim_ctrl_cosim.v trim_ctrl.v > vlnggen.log 2>&1
 	test -f build/verilator/trim_ctrl_cosim.so || { cat build/verilator/vlnggen.log; exit 1; }
 	cp build/verilator/trim_ctrl_cosim.so $@
+
+# BEHAVIOURAL MODEL
+model: build/model/maaratone_osc.osdi
+
+build/model/maaratone_osc.osdi: model/maaratone_osc.va
+	@mkdir -p build/model
+	openvaf model/maaratone_osc.va -o $@
+
+# The deck loads the .osdi from its own folder, so each run gets a fresh copy of both.
+model-deck: model
+	rm -rf build/model/run && mkdir -p build/model/run
+	cp model/osc_model.sp build/model/maaratone_osc.osdi build/model/run/
+	cd build/model/run && ngspice -b osc_model.sp > ngspice.log 2>&1 || { tail -20 ngspice.log; exit 1; }
+	$(PYTHON) model/measure_model.py build/model/run/osc_model.dat
 
 # TESTS
 test: rtl
