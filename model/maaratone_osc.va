@@ -2,14 +2,16 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module maaratone_osc(en, kick, v1, v2, pk, vctl, q);
-    input en, kick;
+module maaratone_osc(en, kick, b0, b1, b2, b3, b4, b5, b6, v1, v2, pk, vctl, q);
+    input en, kick, b0, b1, b2, b3, b4, b5, b6;
     output v1, v2, pk, vctl, q;
-    electrical en, kick, v1, v2, pk, vctl, q;
+    electrical en, kick, b0, b1, b2, b3, b4, b5, b6, v1, v2, pk, vctl, q;
     electrical vz, ready, late;
 
     // CORE
-    parameter integer code = 64 from [0:127];
+    // The code arrives as seven bits, b0 the least significant, each a voltage from 0 to v_logic,
+    // so the trim logic can drive it; a bit counts in proportion to its voltage.
+    parameter real v_logic = 1.2 from (0:inf);
     parameter real gm1 = 25e-6 from (0:inf);          // cell_ota, Gm at tt
     parameter real gm2 = 25e-6 from (0:inf);          // cell_ota, Gm at tt
     parameter real gloss1 = 1.0e-6 from [0:inf);      // r3_reach, losses on n1
@@ -17,6 +19,14 @@ module maaratone_osc(en, kick, v1, v2, pk, vctl, q);
     parameter real c1_fixed = 5.34e-12 from (0:inf);  // cell_trim_array plus core loads on n1
     parameter real c2_fixed = 5.34e-12 from (0:inf);  // cell_trim_array plus core loads on n2
     parameter real c_unit = 41.6e-15 from (0:inf);    // cell_trim_array, one unit per side
+    // Each bit's weight in n_units, 2^i unless the array bench measured otherwise.
+    parameter real w0 = 1 from [0:inf);
+    parameter real w1 = 2 from [0:inf);
+    parameter real w2 = 4 from [0:inf);
+    parameter real w3 = 8 from [0:inf);
+    parameter real w4 = 16 from [0:inf);
+    parameter real w5 = 32 from [0:inf);
+    parameter real w6 = 64 from [0:inf);
 
     // OTA_AGC PAIR
     parameter real i_steer = 5e-6 from (0:inf);       // bias, igm3 plus igm4
@@ -49,7 +59,7 @@ module maaratone_osc(en, kick, v1, v2, pk, vctl, q);
     parameter real v_boost = 0.05 from [0:inf);       // startup_enable, growth per cycle before release
     parameter real t_timeout = 110e-6 from (0:inf);   // startup_enable, start timeout after ready
 
-    real c1, c2, enabled, rdy, hold;
+    real n_units, c1, c2, enabled, rdy, hold;
     real g_need, low, high, mid, g_mid, v_balance;
     integer step;
     real i3, i4, i_gm3, i_gm4, share4;
@@ -68,8 +78,10 @@ module maaratone_osc(en, kick, v1, v2, pk, vctl, q);
     endfunction
 
     analog begin
-        c1 = c1_fixed + code * c_unit;
-        c2 = c2_fixed + code * c_unit;
+        n_units = (w0 * V(b0) + w1 * V(b1) + w2 * V(b2) + w3 * V(b3) + w4 * V(b4) + w5 * V(b5)
+                 + w6 * V(b6)) / v_logic;
+        c1 = c1_fixed + n_units * c_unit;
+        c2 = c2_fixed + n_units * c_unit;
 
         // ENABLE AND READY
         // Smooth weights stand in for the logic, so the solver never meets a step. ready and late

@@ -11,14 +11,14 @@ Ven en 0 pwl(0 0 100n 0 110n 1.2)
 Vkick kick 0 pwl(0 0 {kick_at} 0 {kick_at + 10n} 1m)
 
 * ONE CORE PER CODE
-.model osc0 maaratone_osc code=0
-.model osc32 maaratone_osc code=32
-.model osc64 maaratone_osc code=64
-.model osc127 maaratone_osc code=127
-Ncode0 en kick v1_0 v2_0 pk_0 vctl_0 q_0 osc0
-Ncode32 en kick v1_32 v2_32 pk_32 vctl_32 q_32 osc32
-Ncode64 en kick v1_64 v2_64 pk_64 vctl_64 q_64 osc64
-Ncode127 en kick v1_127 v2_127 pk_127 vctl_127 q_127 osc127
+* Bits from b0 to b6, tied to lo (0 V) or hi (1.2 V).
+Vhi hi 0 1.2
+Vlo lo 0 0
+.model osc maaratone_osc
+Ncode0 en kick lo lo lo lo lo lo lo v1_0 v2_0 pk_0 vctl_0 q_0 osc
+Ncode32 en kick lo lo lo lo lo hi lo v1_32 v2_32 pk_32 vctl_32 q_32 osc
+Ncode64 en kick lo lo lo lo lo lo hi v1_64 v2_64 pk_64 vctl_64 q_64 osc
+Ncode127 en kick hi hi hi hi hi hi hi v1_127 v2_127 pk_127 vctl_127 q_127 osc
 
 .options reltol=1e-5 abstol=1e-15 method=gear
 
