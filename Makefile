@@ -2,7 +2,7 @@ ROOT := $(abspath .)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl test loop model model-deck signoff gds layout rules crossings check clean reset flow
+.PHONY: all rtl test loop model model-deck signoff gds layout rules crossings check clean reset flow logic
 
 all: rtl
 
@@ -29,6 +29,17 @@ reset:
 
 flow:
 	$(PYTHON) flow/run_flow.py
+
+# LOGIC BENCH
+# The same bench as signoff's logic row, on a tt header of its own and the slicer's schematic.
+LOGIC_DIR := build/logic
+
+logic:
+	rm -rf $(LOGIC_DIR) && mkdir -p $(LOGIC_DIR)
+	printf '%s\n' '* tt' '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt' \
+	  '.option seed=1 method=gear reltol=1e-4' '.temp 27' '.param vdd=1.2' > $(LOGIC_DIR)/header.spice
+	SIGNOFF_HEADER=$(LOGIC_DIR)/header.spice SIGNOFF_NETLIST=spice/slicer.sp SIGNOFF_DIR=$(LOGIC_DIR) \
+	  $(PYTHON) benches/logic.py
 
 # BEHAVIOURAL MODEL
 model: build/model/maaratone_osc.osdi

@@ -23,7 +23,8 @@ module trim_ctrl (
   localparam logic [1:0]  MAX_TRIES      = 2'd3;
   localparam logic [3:0]  STEP_BASE      = 4'd7;    // measure the SAR result
   localparam logic [3:0]  STEP_NEIGHBOUR = 4'd8;    // measure the code above it
-  localparam logic [10:0] RAIL_DISTANCE  = 11'd2;   // 0.39%, about half a step at the rails
+  localparam logic [10:0] RAIL_LOW       = 11'd2;   // half a step at code 0, where a step is about 4 counts
+  localparam logic [10:0] RAIL_HIGH      = 11'd1;   // half a step at code 127, where a step is about 2 counts
 
   typedef enum logic [1:0] {IDLE, SETTLE, MEASURE, HOLD} state_t;
 
@@ -81,8 +82,8 @@ module trim_ctrl (
   assign base_distance      = distance(base_count);
   assign neighbour_distance = distance(count);
 
-  // A search that ends on code 0 or 127 more than RAIL_DISTANCE counts from the target has
-  // run out of trim range, so it raises fail in place of done.
+  // A search that ends on code 0 or 127 more than half a step from the target has run out of
+  // trim range, so it raises fail in place of done.
   logic        keep_lower;
   logic [6:0]  final_code;
   logic        off_range;
@@ -90,9 +91,9 @@ module trim_ctrl (
 
   assign keep_lower    = neighbour_distance >= base_distance;
   assign final_code    = keep_lower ? code - 7'd1 : code;
-  assign off_range     = ((final_code == '0) || (final_code == '1)) &&
-                         ((keep_lower ? base_distance : neighbour_distance) > RAIL_DISTANCE);
-  assign top_off_range = distance(count) > RAIL_DISTANCE;
+  assign off_range     = ((final_code == '0) && ((keep_lower ? base_distance : neighbour_distance) > RAIL_LOW)) ||
+                         ((final_code == '1) && ((keep_lower ? base_distance : neighbour_distance) > RAIL_HIGH));
+  assign top_off_range = distance(count) > RAIL_HIGH;
 
   // SEARCH
   always_ff @(posedge clk or negedge rst_n) begin

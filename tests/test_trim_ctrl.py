@@ -271,11 +271,14 @@ SEARCH_TARGETS = [
     (127.5, 127),
 ]
 
-# Parts whose frequency is out of reach at the rail code: more than 2 counts from 512 there.
+# Parts whose frequency is out of reach at the rail code: more than half a step from 512 there,
+# which the logic takes as 2 counts at code 0 and 1 count at code 127.
+RAIL_DISTANCE = {0: 2, 127: 1}
 BEYOND_RANGE = [
-    (-0.7, 0),     # 514 counts at code 0
+    (-0.7, 0),      # 514 counts at code 0
     (-2.0, 0),
-    (129.5, 127),  # 508 counts at code 127
+    (128.2, 127),   # 509.8 counts at code 127, 1.2 steps of 1.86 counts
+    (129.5, 127),   # 508 counts at code 127
     (140.0, 127),
 ]
 
@@ -292,7 +295,7 @@ def test_search_reaches_nearest_code(bench, target, code):
 
 @pytest.mark.parametrize("target, code", BEYOND_RANGE)
 def test_search_beyond_range_fails(bench, target, code):
-    assert abs(exact_count(code, target) - TARGET_COUNT) > 2
+    assert abs(exact_count(code, target) - TARGET_COUNT) > RAIL_DISTANCE[code]
     log = simulate(bench, target=target)
     check_reset(log)
     check_failed(log, code)
