@@ -2,7 +2,7 @@ ROOT := $(abspath .)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl test loop model model-deck signoff gds layout rules crossings check clean reset flow logic
+.PHONY: all rtl test loop model model-deck model-codes model-envelope signoff gds layout rules crossings check clean reset flow logic
 
 all: rtl
 
@@ -54,6 +54,14 @@ model-deck: model
 	cp model/osc_model.sp build/model/maaratone_osc.osdi build/model/run/
 	cd build/model/run && ngspice -b osc_model.sp > ngspice.log 2>&1 || { tail -20 ngspice.log; exit 1; }
 	$(PYTHON) model/measure_model.py build/model/run/osc_model.dat
+
+# Records too long for CI, from the model with its parameters extracted at each corner or point
+# by benches/model.py under headers built from the kit; doc/model.rst describes them.
+model-codes: model layout
+	$(PYTHON) benches/model.py codes --out build/model --doc doc/model
+
+model-envelope: model layout
+	$(PYTHON) benches/model.py envelope --out build/model --doc doc/model
 
 # TESTS
 test: rtl

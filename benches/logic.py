@@ -55,7 +55,9 @@ RELATION_WAVEFORM = "codes.txt"
 MODEL_SOURCE = ROOT / "model" / "maaratone_osc.va"
 RTL_SOURCES = (ROOT / "rtl" / "trim_ctrl_cosim.sv", ROOT / "rtl" / "trim_ctrl.sv")
 RESET_SCRIPT = ROOT / "tests" / "reset_check.sh"
-CORE_PARAMETERS = ("gm1", "gm2", "c1_fixed", "c2_fixed", "c_unit", "w0", "w1", "w2", "w3", "w4", "w5", "w6")
+PAIRS = tuple((low, high) for low in range(7) for high in range(low + 1, 7))
+CORE_PARAMETERS = ("gm1", "gm2", "c1_fixed", "c2_fixed", "c_unit", *(f"w{bit}" for bit in range(7)),
+                   *(f"w{low}{high}" for low, high in PAIRS))
 
 
 class ResultError(BenchError):
@@ -130,7 +132,17 @@ def model_defaults(text):
 
 
 def code_units(code, defaults):
-    return sum(defaults[f"w{bit}"] for bit in range(7) if code >> bit & 1)
+    """Units of a whole code, with the array's pair terms as the model counts them."""
+    bits = [code >> bit & 1 for bit in range(7)]
+    units = sum(defaults[f"w{bit}"] for bit in range(7) if bits[bit])
+    return units + sum(defaults[f"w{low}{high}"] for low, high in PAIRS if bits[low] and bits[high])
+
+
+def target_units(target, defaults):
+    """Units at a fractional code, straight between whole codes and beyond the rails."""
+    low = min(max(math.floor(target), 0), TOP_CODE - 1)
+    below, above = code_units(low, defaults), code_units(low + 1, defaults)
+    return below + (target - low) * (above - below)
 
 
 def formula_count(code, parameters):
@@ -152,7 +164,7 @@ def part_parameters(part, defaults, calibration=1.0):
     gm2 = defaults["gm2"] / (1 + part.r_spread)
     c_scale = 1.0
     if part.target is not None:
-        units = part.target * code_units(TOP_CODE, defaults) / TOP_CODE
+        units = target_units(part.target, defaults)
         c1 = defaults["c1_fixed"] + units * defaults["c_unit"]
         c2 = defaults["c2_fixed"] + units * defaults["c_unit"]
         c_scale = math.sqrt(gm1 * gm2 / (c1 * c2)) / (2 * math.pi * TARGET_HZ * calibration)

@@ -2,6 +2,7 @@
 """Figures of the behavioural model deck: frequency per code, settled amplitude and start-up."""
 
 import argparse
+import itertools
 import math
 import re
 import sys
@@ -16,10 +17,41 @@ from measure.errors import MeasureError  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
 
 STATE = re.compile(r"^v\(v2_(\d+)\)$", re.IGNORECASE)
+PARAMETER = re.compile(r"^\s*parameter\s+real\s+(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b", re.MULTILINE)
+MODEL_SOURCE = Path(__file__).resolve().parent / "maaratone_osc.va"
+PAIRS = tuple(itertools.combinations(range(7), 2))
+CORE = ("gm1", "gm2", "c1_fixed", "c2_fixed", "c_unit", *(f"w{bit}" for bit in range(7)),
+        *(f"w{i}{j}" for i, j in PAIRS))
 
 
-def ideal_frequency(code, gm, c_fixed, c_unit):
-    return gm / (2 * math.pi * (c_fixed + code * c_unit))
+def model_defaults(path=MODEL_SOURCE):
+    """Default values of the core's parameters in the Verilog-A source."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+    values = {}
+    for name, value in PARAMETER.findall(text):
+        if name in values:
+            raise MeasureError(f"{path}: parameter {name} is declared twice")
+        values[name] = float(value)
+    missing = [name for name in CORE if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no default for {', '.join(missing)}")
+    return values
+
+
+def code_units(code, parameters):
+    units = sum(parameters[f"w{bit}"] for bit in range(7) if code >> bit & 1)
+    return units + sum(parameters[f"w{i}{j}"] for i, j in PAIRS if code >> i & 1 and code >> j & 1)
+
+
+def ideal_frequency(code, parameters):
+    """Lossless frequency of the core at a code: w^2 = Gm1 Gm2 / (C1 C2)."""
+    units = code_units(code, parameters)
+    c1 = parameters["c1_fixed"] + units * parameters["c_unit"]
+    c2 = parameters["c2_fixed"] + units * parameters["c_unit"]
+    return math.sqrt(parameters["gm1"] * parameters["gm2"] / (c1 * c2)) / (2 * math.pi)
 
 
 def codes_in(data):
@@ -46,7 +78,7 @@ def growth_cycles(t, x, t_kick, fraction=0.9):
     return (middles[above[0]] - t_kick) * final_frequency
 
 
-def measure(path, gm, c_fixed, c_unit, t_enable, t_kick, t_settled, start_code):
+def measure(path, parameters, t_enable, t_kick, t_settled, start_code):
     data = read_wrdata(path)
     t = data["time"]
     codes = codes_in(data)
@@ -56,7 +88,7 @@ def measure(path, gm, c_fixed, c_unit, t_enable, t_kick, t_settled, start_code):
     figures = []
     for code, name in codes.items():
         measured = waveform.frequency(t, data[name], t_start=t_settled)
-        ideal = ideal_frequency(code, gm, c_fixed, c_unit)
+        ideal = ideal_frequency(code, parameters)
         figures.append((f"freq_code{code}_khz", measured / 1e3))
         figures.append((f"ideal_code{code}_khz", ideal / 1e3))
         figures.append((f"freq_error_code{code}_pct", (measured / ideal - 1) * 100))
@@ -93,17 +125,15 @@ def release_time(t, data, code):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("wrdata")
-    parser.add_argument("--gm", type=float, default=25e-6)
-    parser.add_argument("--c-fixed", type=float, default=5.34e-12)
-    parser.add_argument("--c-unit", type=float, default=41.6e-15)
+    parser.add_argument("--va", default=str(MODEL_SOURCE), help="Verilog-A source whose defaults the deck ran")
     parser.add_argument("--enable", type=float, default=100e-9)
     parser.add_argument("--kick", type=float, default=12e-6)
     parser.add_argument("--settled", type=float, default=300e-6)
     parser.add_argument("--start-code", type=int, default=64)
     args = parser.parse_args(argv)
     try:
-        figures = measure(args.wrdata, args.gm, args.c_fixed, args.c_unit, args.enable, args.kick,
-                          args.settled, args.start_code)
+        figures = measure(args.wrdata, model_defaults(args.va), args.enable, args.kick, args.settled,
+                          args.start_code)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -191,3 +191,15 @@ def test_gap_must_delay_the_end():
     assert logic.check_case(case, values, data, {(31, 1, 0)}, VDD, plain_end=714e-6) == []
     assert "not seen" in logic.check_case(case, values, data, {(31, 1, 0)}, VDD, plain_end=740e-6)[0]
     assert "no end" in logic.check_case(case, values, data, {(31, 1, 0)}, VDD)[0]
+
+
+def test_code_units_count_pair_terms_and_interpolate():
+    defaults = {f"w{bit}": float(2 ** bit) for bit in range(7)}
+    defaults.update({f"w{low}{high}": 0.0 for low, high in logic.PAIRS})
+    defaults["w01"] = -0.5
+    assert logic.code_units(2, defaults) == 2
+    assert logic.code_units(3, defaults) == 2.5
+    assert logic.code_units(127, defaults) == 126.5
+    assert logic.target_units(2.5, defaults) == pytest.approx(2.25)
+    assert logic.target_units(129.0, defaults) == pytest.approx(127.5)   # the last step, 0.5 units
+    assert logic.target_units(-2.0, defaults) == pytest.approx(-2.0)

@@ -14,7 +14,8 @@ import measure_model  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 
 SCRIPT = ROOT / "model" / "measure_model.py"
-GM, C_FIXED, C_UNIT = 25e-6, 5.34e-12, 41.6e-15
+PARAMETERS = dict(gm1=25e-6, gm2=25e-6, c1_fixed=5.34e-12, c2_fixed=5.34e-12, c_unit=41.6e-15,
+                  **{f"w{bit}": 2.0 ** bit for bit in range(7)}, **{f"w{i}{j}": 0.0 for i, j in measure_model.PAIRS})
 KICK = 12e-6
 FINAL = 0.25
 GROWTH = 1.2  # envelope ratio per cycle
@@ -41,7 +42,7 @@ def write_record(path, errors, order=None, latch="falls"):
     codes = list(errors) if order is None else order
     columns = [t]
     for code in codes:
-        f = measure_model.ideal_frequency(code, GM, C_FIXED, C_UNIT) * (1 + errors[code] / 100)
+        f = measure_model.ideal_frequency(code, PARAMETERS) * (1 + errors[code] / 100)
         columns.append(logistic_envelope(t, f) * np.sin(2 * math.pi * f * (t - KICK)))
     names = [f"v(v2_{code})" for code in codes]
     if latch == "falls":
@@ -58,7 +59,7 @@ def write_record(path, errors, order=None, latch="falls"):
 
 
 def figures_of(path):
-    return dict(measure_model.measure(path, GM, C_FIXED, C_UNIT, ENABLE, KICK, 300e-6, 64))
+    return dict(measure_model.measure(path, PARAMETERS, ENABLE, KICK, 300e-6, 64))
 
 
 # KNOWN ANSWERS
@@ -81,7 +82,7 @@ def test_columns_are_matched_by_name(tmp_path):
 
 def test_amplitude_and_start_up(tmp_path):
     figures = figures_of(write_record(tmp_path / "osc.dat", {64: 0.0}))
-    f = measure_model.ideal_frequency(64, GM, C_FIXED, C_UNIT)
+    f = measure_model.ideal_frequency(64, PARAMETERS)
     assert figures["amplitude_mv"] == pytest.approx(250.0, abs=0.5)
     assert figures["growth_cycles"] == pytest.approx(expected_growth_cycles(f), abs=1.0)
     assert figures["settle_cycles"] > figures["growth_cycles"]
@@ -90,11 +91,35 @@ def test_amplitude_and_start_up(tmp_path):
 
 def test_release_time_and_level(tmp_path):
     figures = figures_of(write_record(tmp_path / "osc.dat", {64: 0.0}))
-    f = measure_model.ideal_frequency(64, GM, C_FIXED, C_UNIT)
+    f = measure_model.ideal_frequency(64, PARAMETERS)
     level = logistic_envelope(np.array([RELEASE]), f)[0] / FINAL * 100
     assert figures["release_cycles"] == pytest.approx((RELEASE - ENABLE) * f, abs=0.1)
     assert figures["release_pct"] == pytest.approx(level, abs=2.0)
     assert 5 < level < 95
+
+
+def test_ideal_frequency_with_unequal_sides_and_a_pair_term():
+    parameters = dict(PARAMETERS, gm2=36e-6, c2_fixed=8e-12, w56=-3.0)
+    # code 96 has bits 5 and 6: 32 + 64 - 3 units
+    c1 = 5.34e-12 + 93 * 41.6e-15
+    c2 = 8e-12 + 93 * 41.6e-15
+    expected = math.sqrt(25e-6 * 36e-6 / (c1 * c2)) / (2 * math.pi)
+    assert measure_model.ideal_frequency(96, parameters) == pytest.approx(expected, rel=1e-12)
+
+
+def test_defaults_come_from_the_verilog_a(tmp_path):
+    values = measure_model.model_defaults()
+    assert values["gm1"] > 0 and values["c_unit"] > 0
+    source = tmp_path / "core.va"
+    lines = [f"    parameter real {name} = {1.5 if name.startswith('w') else 2e-6};" for name in measure_model.CORE]
+    source.write_text("\n".join(lines) + "\n")
+    assert measure_model.model_defaults(source)["w34"] == 1.5
+    source.write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(MeasureError, match="no default for gm1"):
+        measure_model.model_defaults(source)
+    source.write_text("\n".join(lines + lines[:1]) + "\n")
+    with pytest.raises(MeasureError, match="declared twice"):
+        measure_model.model_defaults(source)
 
 
 # BAD INPUT

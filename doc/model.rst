@@ -1,0 +1,346 @@
+Behavioural model
+=================
+
+The Verilog-A model in model/maaratone_osc.va stands in for the analog macro where a record is too long for the transistors: the frequency at every trim code and the start-up envelope over supply and temperature. It implements the characteristic equation of the core and the AGC envelope in continuous time, and OpenVAF compiles it. benches/model.py extracts every parameter at a corner from block simulations of the cells as signed off, then runs the model and the transistor macro at code 64 side by side. The locked row model_agreement holds the model's settled frequency within 2% of the macro's at tt, ss_cold and ff_hot.
+
+Model
+-----
+
+The ports stay as the first cut had them, because the logic bench drives the model through them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - en
+     - in
+     - enable, high above 0.5 V. Low clamps both integrators and holds the detector and the start latch
+   * - kick
+     - in
+     - a step here steps v2 by the same voltage, for the start
+   * - b0 to b6
+     - in
+     - the trim code, each bit at 0 or v_logic (1.2 V), b0 the least significant
+   * - v1, v2
+     - out
+     - differential voltages of n1 and n2
+   * - pk
+     - out
+     - the held peak, referred to its level with no signal
+   * - vctl
+     - out
+     - the integrator's output, referred to the steering centre
+   * - q
+     - out
+     - the start latch, high until the release
+
+The core follows the characteristic equation of the architecture, with C and Gm per side as the core sees them:
+
+- C1 dv1/dt = gm1 v2 (1 + ota_k3 v2^2 + ota_k5 v2^4) - gloss1 v1
+- C2 dv2/dt = -gm2 v1 (1 + ota_k3 v1^2 + ota_k5 v1^4) - gloss2 v2 - i_gm3 + i_gm4
+- C1 and C2 are c1_fixed and c2_fixed plus c_unit times the units of the code: a weight per bit and a term per pair of bits that are on together.
+
+gm3 is one ota_agc cell and gm4 two, sharing i_steer as the steering sets it. Each cell's Gm goes as its tail current to gm_exponent, and it compresses as a tanh whose scale grows with the current. The scale is v_compress wired as gm3 and v_compress4 wired as gm4. The steering share is a tanh of vctl with scale v_steer, shifted by v_boost while q is high. The detector's two followers are exponential in their gate drive (k_couple and n_ut), against two units of discharge (i_unit on c_hold), so pk carries the real ripple and the droop pole. The integrator drives i_int tanh((rep + v_offset - pk) / v_int) less g_int vctl into the zero resistor and the two capacitors of the loop filter. After the release its mirrored half follows with t_mirror, because the input pair's tail is off while q is high and the load mirror starts from zero current. The preset holds vctl and vz at v_preset until the release.
+
+The parameters' defaults in the source are the tt extraction of run M1 below. `make model-deck` runs the model at those defaults at codes 0, 32, 64 and 127 and compares each with the lossless frequency of the same parameters, sqrt(gm1 gm2 / (C1 C2)) / 2 pi. The losses and the compression of gm1 and gm2 keep the model 0.39 to 0.42% below it.
+
+Parameters
+----------
+
+Every block simulation runs at the corner that signoff gives the bench, with the header and the cells that signoff passes (ota, ota_agc and trim_array extracted, the others as drawn in spice/). Each loads the block with its next stage or with the loads it has in the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 36 42
+
+   * - Parameters
+     - Block simulation
+     - Figure taken
+   * - gm1, gm2, gloss1, gloss2, c1_fixed, c2_fixed
+     - AC of the assembled core at code 64 at its operating point, with the bias cell, the detector, the integrator, the 0.5 pF loads and the wire loads of maaratone.sp. vctl is held at two steering shares (0.2 and 0.5), and AC current goes into n1 and into n2 in turn
+     - the two-port Y = Z^-1 of n1 and n2, differential, at the frequency where a real conductance on n2 alone zeroes det Y, interpolated to the share where the damping is zero
+   * - (slicer)
+     - the slicer alone driven at n1's amplitude and the core's frequency, 4 periods at 400 points a period
+     - fundamental of the input current, added to Y11
+   * - ota_k3, ota_k5
+     - DC sweep of one ota, outputs held at vcm, bias from the bias cell
+     - describing-function ratios at 100 to 300 mV, least squares
+   * - c_unit, w0 to w6, w01 to w56
+     - AC of 37 trim arrays, 1 V differential at 500 kHz: code 0, every bit and pair of bits, 127 and 127 less each bit
+     - c_unit from codes 0 and 127, the weights by least squares
+   * - gm_agc, gm_exponent, v_compress, v_compress4
+     - DC sweeps of ota_agc at six tail currents from 0.5 to 3.5 uA, each cell once wired as gm3 and once as gm4
+     - Gm and output conductance from the two wirings, a power law of Gm, and tanh fits of the compression of the transconductance alone
+   * - k_couple, n_ut
+     - transient of four detectors at 150 to 300 mV, ready from the start, pk averaged from 40 to 60 us
+     - fit of pk - pk(0) = n_ut ln I0(k_couple A / 2 n_ut)
+   * - i_unit, c_hold, rep_fraction, rel_step
+     - operating point and AC of the detector at rest, the integrator as its load
+     - conductance and capacitance of pk, and rep and rel against pk at rest
+   * - t_ready
+     - transient of the bias cell and the detector from the enable edge
+     - en to rdy at half the supply
+   * - i_steer, v_steer, v_boost
+     - DC sweep of vctl on the integrator, released and with the start latch set, the steering into three ota_agc cells
+     - tanh fits of the share, the shift of their centres
+   * - i_int, v_int, v_offset, g_int, r_zero, c_int, c_ripple
+     - DC sweep of pk against rep with vctl held at the centre, and AC of vctl there
+     - tanh fit of the output current, fit of the loop filter's admittance
+   * - v_preset, t_mirror
+     - operating point of an integrator with the start latch set and vctl free, and a transient of one released with pk 2 mV above rel
+     - vset less the centre, and the charge the output lacks after the release over the mirrored current
+
+We took C and Gm from the assembled core rather than from separate cell benches because the loads of n2 move with the steering. The gm4 cells couple n2p to n2n through their Cgd, so C2 moves by 0.1 pF (1.1%) between all of ibagc in gm3 and all of it in gm4 at tt, which no single cell bench shows. The slicer is the exception. In an operating point its latch sits at the metastable point, where its input capacitance is negative (C1 came out 9 fF lower with it than without it at tt), while the running slicer adds 21 fF per side.
+
+The ready and timeout timers of the detector and the integrator charge a capacitor with 25 nA, and the operating-point benches hold them at the supply, the level they reach once charged. Without that the core's operating point at ss_cold converged only through ngspice's transient fallback, which left rdy low. The coupling switches then put the detector's 2 pF coupling caps on n2, C2 read 1.9 pF high and the model ran 9.2% slow. A bench whose first operating point still needs the fallback now fails. A point of a DC sweep may still need it, because every state of those blocks is then set by their inputs, and the fits judge the sweeps.
+
+One parameter stays an estimate: t_timeout, the start timeout after ready (110 us, the integrator's own comment at tt). It acts only when pk never reaches rel.
+
+The trim array is not additive. A bit's units change with the state of the other bits, through the floating bottom plates of the bits that are off: bit 0 adds 1.18 units with every other bit off and 0.69 with every other bit on (tt). Weights per bit alone missed the 128 codes by 56 fF rms and 156 fF at worst. With the pair terms the miss is 2.6 fF rms and 9 fF at worst (a least-squares fit to all 128 codes at tt, outside the bench).
+
+Bench
+-----
+
+The signoff configuration runs the bench as a command bench (`command = "python3 benches/model.py"`) with the seven cells. It compiles model/maaratone_osc.va into its run folder with openvaf, so a patched tree is what runs. The macro runs beside the block simulations, so at most two simulations run at once. The macro deck has the stimulus of benches/amp.sp (enable at 1 us, 1 uA for 10 ns at 13 us, code 64) over 150 us. The model runs the same enable and a kick of the same charge over 300 us. Settled frequency and amplitude come from the last 16 periods of each record, and the start-up from settle_and_overshoot of the measure package over the same 16 periods. The bench exits non-zero on any failed simulation, missing output, unparsed value or failed fit. It prints the figures below, then every extracted parameter.
+
+Run M1: `signoff sim signoff/maaratone.toml model --corner CORNER -j 2 --out build/signoff/m7_CORNER` for tt, ss_cold and ff_hot in turn, on the working tree of this document. The bench took 1.8, 1.5 and 2.4 minutes, the macro being the longest part (the block decks take 40 to 56 s of it). cpu_s counts the CPU time of every ngspice and openvaf run of the bench, with the machine shared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - freq_error_pct (within 2%)
+     - 0.153
+     - 0.128
+     - 0.490
+   * - model_khz
+     - 490.01
+     - 418.35
+     - 577.06
+   * - circuit_khz
+     - 489.26
+     - 417.81
+     - 574.24
+   * - model_amp_mv
+     - 252.6
+     - 251.0
+     - 243.6
+   * - circuit_amp_mv
+     - 254.0
+     - 249.2
+     - 247.0
+   * - model_startup_cycles
+     - 44.3
+     - 45.3
+     - 52.1
+   * - circuit_startup_cycles
+     - 32.0
+     - 45.3
+     - 29.9
+   * - model_overshoot_pct
+     - 9.7
+     - 5.4
+     - 9.6
+   * - circuit_overshoot_pct
+     - 11.5
+     - 0.9
+     - 2.3
+   * - model_vctl_mv
+     - -30.7
+     - -20.6
+     - -23.7
+   * - circuit_vctl_mv
+     - -35.5
+     - -22.6
+     - -27.3
+   * - cpu_s (ngspice and openvaf)
+     - 149
+     - 141
+     - 180
+   * - linear_khz (core AC alone)
+     - 491.13
+     - 419.84
+     - 575.07
+   * - balance_share
+     - 0.299
+     - 0.298
+     - 0.345
+   * - gloss2_us
+     - 4.36
+     - 3.92
+     - 5.27
+
+The frequency row holds with more than 1.5% to spare at every corner. The macro's own time step accounts for part of the gap. Reruns of the macro deck with a 5 ns step in place of 20 ns, made while the bench was built and not kept, settled at 489.74 kHz at tt (0.10% above the 20 ns run) and 575.05 kHz at ff_hot (0.14% above). Against those the model is 0.05% high at tt and 0.35% high at ff_hot. The rest at ff_hot is not explained. A driven transient of the whole core at the macro's amplitudes gave 577.1 kHz there, as the model does, so the block figures agree with each other and the difference lies in the running macro.
+
+The amplitude agrees within 1.4% at every corner, because pk settles at rep in both and the detector's reading fits its four amplitudes to 2 uV rms or better. The start-up agrees only at ss_cold. At tt and ff_hot the model's AGC loop rings longer than the macro's after the release, and the settling counts 12 and 22 cycles more. What was seen of the cause:
+
+- The model settles with vctl 4.8, 2.0 and 3.6 mV nearer gm4 than the macro does at tt, ss_cold and ff_hot (model_vctl_mv and circuit_vctl_mv). It needs more negative conductance to hold 250 mV than the core does.
+- Part of that is the tanh form of the gm4 compression, which overstates it at 1 to 2 uA per cell (0.987 against 0.993 at 1 uA and 250 mV, tt). A driven transient of the core at tt, at the steering share 0.37, gave 0.19 uS more conductance on n2 at 254 mV than its AC, where the model gives 0.26 uS. The difference of 0.07 uS is worth about 1.3 mV of vctl, so most of the 4.8 mV is not explained.
+- At ff_hot the macro's vctl hardly moves after the release, so the core's own compression does most of the limiting there. With less of it the model's integrator must do the limiting, and the loop rings.
+
+Records
+-------
+
+Both records run outside CI, with headers built from the kit as signoff writes them (benches/model.py, `kit_header`) and the cells from build/annotated and spice/. They write small CSV files into doc/model/ for a plot script.
+
+Frequency against code (`make model-codes`)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block simulations run at tt, ss_cold and ff_hot, then one deck holds 128 model cores, one per code, and ngspice measures each core's frequency over 20 periods from 260 us. As a check on the pair terms, the same corner's 128 arrays also run alone. The array column scales the model's frequency at code 64 by the capacitance that the array itself adds at each code.
+
+Run C1: `make model-codes` on the working tree of this document, 4.3 minutes with two simulations at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - code 0 (kHz)
+     - 727.3
+     - 624.1
+     - 851.1
+   * - code 64 (kHz)
+     - 490.0
+     - 418.3
+     - 577.1
+   * - code 127 (kHz)
+     - 379.7
+     - 322.8
+     - 449.5
+   * - code nearest 500 kHz
+     - 60
+     - 31
+     - 96
+   * - largest step, from code
+     - 1.46%, 15
+     - 1.42%, 15
+     - 1.51%, 15
+   * - smallest step, from code
+     - 0.076%, 47
+     - 0.110%, 47
+     - 0.039%, 47
+   * - monotonic
+     - yes
+     - yes
+     - yes
+   * - largest step of the array alone, from code
+     - 1.40%, 15
+     - 1.37%, 15
+     - 1.43%, 15
+   * - model against the array alone, worst code
+     - 0.15%
+     - 0.13%
+     - 0.17%
+
+Every corner is monotonic and 500 kHz lies inside the range. Two figures miss the architecture's budgets:
+
+- The steps are far from even. The largest, from code 15 to 16, is 1.46% at tt, twice the 0.68% budgeted for one step, and the smallest, from 47 to 48, is 0.08%. Steps above 1% sit after codes 3, 7, 15, 31, 71 and 79 at every corner. The array alone shows the same steps, so they are the array's, from the interaction of its bits, and not the model's. At ss_cold the code nearest 500 kHz is 31, right at a step of 1.18%, which leaves up to 0.59% of quantisation error after the neighbour step of the search, where the frequency budget holds 0.34%.
+- Code 127 reaches 379.7 kHz at tt, not the 350 kHz or less that the architecture asks of the range. Code 0 gives 727 kHz, above the 650 kHz asked.
+
+Files: doc/model/codes.csv (code, then model and array frequency per corner in kHz), doc/model/codes_summary.csv (ends, code nearest 500 kHz, worst and smallest step, monotonicity, for the model and for the array alone), doc/model/codes_params.csv (every extracted parameter per corner).
+
+Start-up envelope (`make model-envelope`)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block simulations run at tt process at each of 1.08, 1.2 and 1.32 V and -40, 27 and 105 C, one run folder each under build/model/envelope, and the model runs the bench's stimulus at code 64 with that point's parameters.
+
+Run E1: `make model-envelope` on the working tree of this document, 3.9 minutes with two simulations at a time. Frequency and amplitude are taken over the last 16 periods of 300 us. Settling and overshoot count from the enable edge with the 5% band of the startup bench, and the release is the fall of q.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Temperature
+     - Frequency (kHz)
+     - Amplitude (mV)
+     - Settling (cycles)
+     - Overshoot
+     - Release (us)
+   * - 1.08 V
+     - -40 C
+     - 498.06
+     - 252.0
+     - 51.3
+     - 7.3%
+     - 61.4
+   * - 1.08 V
+     - 27 C
+     - 487.71
+     - 252.2
+     - 85.2
+     - 15.4%
+     - 82.1
+   * - 1.08 V
+     - 105 C
+     - 476.73
+     - 257.3
+     - not settled in 300 us
+     - 111%
+     - 118.3
+   * - 1.2 V
+     - -40 C
+     - 500.27
+     - 252.3
+     - 47.1
+     - 15.8%
+     - 45.2
+   * - 1.2 V
+     - 27 C
+     - 490.01
+     - 252.6
+     - 44.3
+     - 9.7%
+     - 52.0
+   * - 1.2 V
+     - 105 C
+     - 479.24
+     - 246.3
+     - 71.7
+     - 17.0%
+     - 69.3
+   * - 1.32 V
+     - -40 C
+     - 501.89
+     - 252.4
+     - 43.9
+     - 23.6%
+     - 40.0
+   * - 1.32 V
+     - 27 C
+     - 491.55
+     - 252.9
+     - 48.0
+     - 19.6%
+     - 44.6
+   * - 1.32 V
+     - 105 C
+     - 481.20
+     - 246.9
+     - 40.6
+     - 7.6%
+     - 54.3
+
+The amplitude stays within 246 and 258 mV at every point. The start-up is the model's, with the caveat of the Bench section that its AGC loop rings longer than the macro's at tt. Read that way, the record shows:
+
+- At 1.08 V and 105 C the growth is about 1.6% a cycle, the envelope reaches only 12 mV by 116 us, and the start ends by the timeout at 118 us, not at rel. The integrator then takes over far from its balance, the envelope overshoots to 532 mV and keeps hunting between about 80 and 360 mV to the end of the record. The settling figure fails there, and so does the overshoot.
+- Overshoot passes 20% at 1.32 V and -40 C (23.6%), and settling grows to 85 cycles at 1.08 V and 27 C, where the start is slow (release at 82 us).
+- With the code held at 64, the frequency moves from +2.1% at -40 C to -2.2% at 105 C about its 27 C value at 1.2 V, and by 0.3 to 0.4% over the supply.
+
+The macro was run once at the worst point, tt at 1.08 V and 105 C, with the bench's macro deck over 300 us under a header from the kit (not kept). It also starts slowly: the envelope stays between 3 and 5 mV until about 95 us and the start ends by the timeout. It then overshoots by 24.2% and settles smoothly, in 90.4 cycles, at 238.9 mV and 473.06 kHz. So the slow start and the late release are the circuit's, and its overshoot there is outside the 20% of the startup row, although the point is not one of the locked corners. The model's hunting after the release is the model's own, in line with the longer ringing that the bench shows. Its frequency there is 0.78% above the macro's, with its amplitude still moving.
+
+Files: doc/model/envelope.csv (frequency, amplitude, settling, overshoot and release time per point), doc/model/envelope_traces.csv (the amplitude of every period against time per point), doc/model/envelope_params.csv (every extracted parameter per point).
+
+Open items
+----------
+
+- The start-up of the model does not match the macro at tt and ff_hot (see Bench). A compression form fitted to the gm4 cell near its operating current is the first step. The rest of the difference in the settled steering is not explained.
+- The 0.35% frequency difference at ff_hot that the 5 ns rerun leaves is not explained.
+- t_timeout is an estimate.
+- The logic bench reads the model's default core parameters from the Verilog-A source and counts the code with the bit weights only. The defaults are now the tt extraction, and the pair terms (w01 to w56) move the capacitance by up to 3.7 units, which that count leaves out.
