@@ -11,6 +11,8 @@ Runs named here:
 - Runs F and G: `signoff run signoff/maaratone.toml` of the working tree with the supply detector, the power-down switches and the detector's new replica, before and after the start timeout was taken back (run G is the tree of the commit that follows 9ab05e1).
 - Run H: CI (`.ci/run`) on a clean clone of commit 23f6903 with an empty HOME, exit 0 after 43.9 minutes, with every figure equal to run G's.
 - Runs X1, X2 and X3: the crossings, doc/crossings.rst.
+- Run M1: the model bench, `signoff sim signoff/maaratone.toml model` at tt, ss_cold and ff_hot, and the model records of `make model-codes` and `make model-envelope` (doc/model.rst).
+- Run L2: `signoff sim signoff/maaratone.toml logic flow model --corner tt` of the working tree of the datasheet's commit.
 - Schematic means the hand-written netlists with estimated wire loads; extracted means the drawn cells back-annotated (README, section Drawn cells).
 
 Findings of the plan's review
@@ -151,9 +153,9 @@ Findings of the first whole circuit
    * - L6
      - Trim range off-centre, and a rail code reported as done.
      - major
-     - Fixed capacitance re-centred on the extracted array; trim_ctrl raises fail for a rail code more than 2 counts from 512.
-     - loop bench, tests/test_trim_ctrl.py (test_search_beyond_range_fails)
-     - Met: codes 59 at tt, 30 at ss_cold and 93 at ff_hot, 28 and 100 at 27 C and 1.2 V (run G, extracted). The logic tests beyond each end pass.
+     - Fixed capacitance re-centred on the extracted array; trim_ctrl raises fail for a rail code more than half a step from 512, which is 2 counts at code 0 and 1 count at code 127 (N1).
+     - loop bench, tests/test_trim_ctrl.py (test_search_beyond_range_fails), logic bench (beyond_slow, beyond_fast, top_rail_short)
+     - Met: codes 59 at tt, 30 at ss_cold and 93 at ff_hot, 28 and 100 at 27 C and 1.2 V (run G, extracted). The logic tests beyond each end pass, and the logic bench's rail cases end in fail (LOGIC_RUN).
    * - L7
      - Losses at 25 to 27% of Gm1.
      - major
@@ -215,4 +217,43 @@ Findings of the second revision
      - major
      - Boost removed and integrator preset at release, so the loop does not catch growth.
      - benches/startup.py
-     - Met where the start ends by the release level: settling in 29 to 48 cycles with at most 13.5% overshoot (run G). The envelope model is not built yet.
+     - Met where the start ends by the release level: settling in 29 to 48 cycles with at most 13.5% overshoot (run G). The envelope model agrees at ss_cold (45.3 cycles in both) and rings longer than the macro at tt (44.3 against 32.0 cycles) and ff_hot (52.1 against 29.9), run M1.
+
+Findings met in the model and logic work
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 14 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Bench or test
+     - Result and run
+   * - N1
+     - trim_ctrl's rail limit of 2 counts is a whole step at code 127, where a step is about 2 counts.
+     - minor
+     - 2 counts at code 0 and 1 count at code 127 (doc/failures.rst, top rail limit).
+     - tests/test_trim_ctrl.py, logic bench (top_rail_short)
+     - Met: the part 1.2 steps beyond code 127 ends in fail in the logic tests (pytest in CI), and top_rail_short ends in fail in the logic bench (run L2).
+   * - N2
+     - The trim array is not additive. A bit's share changes with the other bits through the floating bottom plates of the bits that are off, so the steps run from 0.08% (code 47 to 48) to 1.46% (code 15 to 16) at tt, against the 0.68% step of the plan's frequency budget; at ss_cold the trimmed code 31 sits on a 1.18% step.
+     - major
+     - None yet. The frequency rows hold at every corner (run H), but a part trimmed on the worst step can be 0.73% off from quantisation alone. Tying the off bits' bottom plates to a fixed level is the fix to try.
+     - make model-codes, the model's array against the AC of the extracted array
+     - Not met: worst step 1.46% at tt, 1.42% at ss_cold (run M1, doc/model.rst). Open item trim-steps.
+   * - N3
+     - At tt, 1.08 V and 105 C, inside the operating box but not a locked corner, the start grows about 1.6% a cycle, ends by the timeout, and overshoots.
+     - major
+     - None yet. It is the same mechanism as the supply-ramp case at ff_hot (startup_overshoot): the timeout ends the start before the envelope has grown.
+     - make model-envelope, and one macro run at that point
+     - Not met: the macro overshoots 24.2% and settles in 90.4 cycles; the model hunts after the release (run M1, doc/model.rst). Open item startup-box.
+   * - N4
+     - The model's start-up rings longer than the macro's after the release at tt and ff_hot.
+     - minor
+     - None yet. The fitted gm4 compression explains about 1.3 mV of the 2 to 5 mV difference in the settled steering.
+     - model bench (model_startup_cycles beside circuit_startup_cycles)
+     - Open: 44.3 against 32.0 cycles at tt, 52.1 against 29.9 at ff_hot, equal at ss_cold (run M1). Open item model-envelope.
+

@@ -217,3 +217,31 @@ Supply current with en low
 - Seen: with en low the macro drew 69 uA at tt before the power-down work (operating point of the macro at commit 9ab05e1's schematic).
 - Cause: the detector's reset held pk at vss while the coupling nodes, and so the followers' gates, sat at vcm, and the two followers drew 24 uA each through two minimum-length reset devices. A first clamp that grounded the comparator's output drew 35 uA more through the comparator's input pair.
 - Fix: the reset is two 0.3u/20u devices in series, which hold pk near vcm - Vgs at about 0.5 uA, and the comparator's outputs are lifted to vdd. The remaining 8.9 uA at tt flows from the vset diode and the integrator's pair into the clear switches on vctl, because the preset switches stay on while en is low. Gating the preset switches with en would remove it. No limit of the specification covers this current, and the item stays on the open list.
+
+Model 9.2% slow at ss_cold
+--------------------------
+
+- Seen: the model bench's first run at ss_cold gave 379.4 kHz at code 64 against the macro's 417.8 kHz (freq_error_pct -9.2%), while tt and ff_hot agreed within 0.5%.
+- Cause: the core's operating point at ss_cold converged only through ngspice's transient fallback, which left the detector's ready timer low. The coupling switches then put the detector's 2 pF coupling capacitors on n2, and the AC run of the core read C2 1.9 pF high.
+- Fix: the operating-point decks of the model bench hold the ready and timeout timers at the supply, the level they reach once charged, and a deck whose first operating point still needs the fallback fails. ss_cold then agreed within 0.13% (doc/model.rst, run M1).
+
+Logic bench one count off with gear steps
+-----------------------------------------
+
+- Seen: with the header's gear integration and 20 ns steps, the model in the logic bench's case decks ran 0.2% slow, a whole count at 512, against the same model at 1 ns steps.
+- Cause: gear's numerical damping and phase error at 100 points a period.
+- Fix: the case decks run trapezoidal steps of 10 ns, and the counts seen in the cases then match the model's own frequency-code relation within 0.005 counts. The transistor benches keep gear. The model bench's reruns of the macro at 5 ns moved its frequency by +0.10% at tt and +0.14% at ff_hot (doc/model.rst), small against the 1% of the frequency rows.
+
+Top rail limit at a whole step
+------------------------------
+
+- Seen: trim_ctrl raised fail at either rail only beyond 2 counts from 512. The model's frequency against code gives a step of about 4 counts at code 0 and about 2 counts at code 127, so at code 127 a part a whole step out of range was reported as done.
+- Cause: one limit for both rails, set for code 0.
+- Fix: 2 counts at code 0 and 1 count at code 127, half a step at each. The logic tests gained a part 1.2 steps beyond code 127 (tests/test_trim_ctrl.py), which the old limit reported as done, and the logic bench a part 2.5 counts short at code 127 (top_rail_short), which now ends in fail.
+
+Logic bench parts placed with bit weights alone
+-----------------------------------------------
+
+- Seen: once the model carried the trim array's pair terms, a part placed with the bit weights alone could land up to 3.7 codes from its aim, outside the seven codes that the bench runs to find the right code.
+- Cause: the array is not additive (doc/model.rst, Parameters), and the logic bench counted units with the bit weights only.
+- Fix: the bench counts units with the pair terms and interpolates between whole codes.

@@ -53,16 +53,32 @@ def test_drift_points_fail_without_any_point(tmp_path):
 
 # MODEL RECORD
 
-def test_model_codes_read_in_order(tmp_path):
-    codes, freqs = datasheet_plots.model_codes(write(tmp_path, "codes.csv", "code,freq_khz\n0,744.2\n127,374.1\n"))
+RECORD = "code,tt_model_khz,tt_array_khz,ss_cold_model_khz\n0,727.26,728.08,624.08\n127,379.73,380.1,322.83\n"
+
+
+def test_model_codes_read_the_corner_column(tmp_path):
+    codes, freqs = datasheet_plots.model_codes(write(tmp_path, "codes.csv", RECORD), "ss_cold")
     assert list(codes) == [0, 127]
-    assert list(freqs) == [744.2, 374.1]
+    assert list(freqs) == [624.08, 322.83]
+    _, freqs = datasheet_plots.model_codes(write(tmp_path, "codes.csv", RECORD), "tt")
+    assert list(freqs) == [727.26, 379.73]
 
 
-@pytest.mark.parametrize("text", ["freq_khz,code\n0,744\n1,740\n", "code,freq_khz\n0,744\n1,fast\n", "code,freq_khz\n0,744\n"])
-def test_model_codes_fail_on_swapped_columns_garbled_or_short_records(tmp_path, text):
+@pytest.mark.parametrize("text", [
+    "tt_model_khz,code\n744,0\n740,1\n",
+    "code,tt_model_khz\n0,744\n1,fast\n",
+    "code,tt_model_khz\n0,744\n",
+    "code,ff_hot_model_khz\n0,744\n1,740\n",
+    "",
+])
+def test_model_codes_fail_on_garbled_short_or_missing_columns(tmp_path, text):
     with pytest.raises(MeasureError):
-        datasheet_plots.model_codes(write(tmp_path, "codes.csv", text))
+        datasheet_plots.model_codes(write(tmp_path, "codes.csv", text), "tt")
+
+
+def test_model_codes_fail_on_a_missing_record(tmp_path):
+    with pytest.raises(MeasureError, match="no model record"):
+        datasheet_plots.model_codes(tmp_path / "codes.csv", "tt")
 
 
 # SPECTRUM

@@ -27,7 +27,7 @@ The amplitude loop is the second revision of the plan. The detector is AC-couple
 
 ## Results
 
-The figures come from `signoff run signoff/maaratone.toml` of the working tree that became the commit after 9ab05e1 (run G) unless a row says otherwise. ota, ota_agc and trim_array are drawn and simulated back-annotated (extracted, section Drawn cells); the detector, integrator, bias and slicer are schematic with estimated wire loads. No figure comes from a model yet. The corners are tt (27 C, 1.2 V), ss_cold (ss, wcs passives, -40 C, 1.08 V) and ff_hot (ff, bcs passives, 105 C, 1.32 V).
+The figures come from `signoff run signoff/maaratone.toml` of the working tree that became the commit after 9ab05e1 (run G) unless a row says otherwise. ota, ota_agc and trim_array are drawn and simulated back-annotated (extracted, section Drawn cells); the detector, integrator, bias and slicer are schematic with estimated wire loads. The model row compares the Verilog-A model with the macro (run M1, doc/model.rst), and the logic rows come from run L2 (section Trim search). The corners are tt (27 C, 1.2 V), ss_cold (ss, wcs passives, -40 C, 1.08 V) and ff_hot (ff, bcs passives, 105 C, 1.32 V).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -40,7 +40,7 @@ The figures come from `signoff run signoff/maaratone.toml` of the working tree t
 | startup_settle: enable, ramp, re-enable, en falling in growth, enable after 1 ms | 100 cycles | 32, 36, 39, 32, 33 | 46, 35, 46, 47, 48 | 30, 34, 29, 29, 31 | met, extracted |
 | startup_overshoot, the same cases | 20% | 11.5, 13.5, 13.3, 12.1, 11.5% | 0.0% in each | 2.3, 25.2, 1.9, 2.7, 3.2% | not met (ramp at ff_hot) |
 | supply current | 200 uA | 141.4 uA | | | met, extracted |
-| model agreement | ±2% | no model yet | | | not built |
+| model agreement: settled frequency of the model against the macro at code 64 | ±2% | +0.15% | +0.13% | +0.49% | met, model against extracted (run M1) |
 | cmfb phase margin, gm1's loop and n2's loop with the ota_agc cells | 45 deg | 64.6, 65.3 | 71.6, 72.6 | 56.4, 57.8 | met, extracted |
 | bias start-up, enable edge and supply ramp | 10 us | 1.34, 0 | 2.14, 0 | 1.19, 0 | met, schematic |
 
@@ -56,6 +56,12 @@ Review rows of the project's own:
 | r2_offset (R2), r1_detector's dc_shift_pct at the three temperatures | ±0.5% | 0% | 0% | 0% | met |
 
 The drawn cells' own configurations pass (signoff/ota.toml, signoff/ota_agc.toml and signoff/trim_array.toml, SIGNOFF PASS on the working tree of run G). Run H is `.ci/run` on a clean clone of commit 23f6903 with an empty HOME: exit 0 after 43.9 minutes and 298 CPU minutes (user and system time of the whole run), SIGNOFF OPEN for signoff/maaratone.toml with every failure on signoff/pending, SIGNOFF PASS for the three drawn cells, and every figure equal to run G's.
+
+The datasheet (doc/datasheet.rst) gives the same figures with minimum, typical and maximum, the curves and the rows not met. Run M1 is `signoff sim signoff/maaratone.toml model` at tt, ss_cold and ff_hot with the model records of `make model-codes` and `make model-envelope` (doc/model.rst). Run L2 is `signoff sim signoff/maaratone.toml logic model --corner tt` of the working tree of the datasheet's commit, with the flow's figures from `signoff sim signoff/maaratone.toml logic flow --corner tt` of commit d1a88fc, whose RTL is the same.
+
+## Model
+
+`model/maaratone_osc.va` is a Verilog-A model of the core's characteristic equation and the AGC envelope in continuous time, compiled by OpenVAF. The model bench (`benches/model.py`) takes every parameter at the corner from simulations of the cells as signed off: the core's admittance at code 64 for Gm, C and the losses, the trim array's AC at 37 codes for the bit and pair weights, DC sweeps of ota and ota_agc for the compression, and transients and sweeps of the detector and the integrator. It then runs the model and the macro at code 64 and prints their settled frequencies, amplitudes and start-up side by side. The model's frequency holds within 0.5% of the macro's at every corner, its amplitude within 3.4 mV, and its start-up agrees at ss_cold but rings longer at tt and ff_hot (open item model-envelope). The logic bench trims the model's nominal part to code 59, the code the macro's loop ends on at tt. `make model-codes` records the frequency at all 128 codes at the three corners and `make model-envelope` the start-up over the supply and temperature box, with their results and failures in doc/model.rst.
 
 ## Blocks
 
@@ -92,16 +98,29 @@ The whole-circuit benches simulate the drawn cells through `layout/backannotate.
 
 ## Trim search
 
-trim_ctrl synchronises en, start and osc with two flops each. While en and start are high it first waits for 100 osc edges, so the amplitude has settled before the first count. From code 64 it tries each bit from b6 down, waits 8 periods after each change, counts clk over 16 periods and keeps the bit when the count is below 512. A final step compares the code with its upper neighbour and keeps the one nearer 512. A measurement with a period over 64 or under 16 clk cycles is repeated, and fail rises after three in a row or after 8192 clk cycles without an osc edge. A fall of en before done returns the code to 64 and restarts the search once en is high again. A fall of en after done keeps the code and done.
+trim_ctrl synchronises en, start and osc with two flops each. While en and start are high it first waits for 100 osc edges, so the amplitude has settled before the first count. From code 64 it tries each bit from b6 down, waits 8 periods after each change, counts clk over 16 periods and keeps the bit when the count is below 512. A final step compares the code with its upper neighbour and keeps the one nearer 512. A measurement with a period over 64 or under 16 clk cycles is repeated, and fail rises after three in a row or after 8192 clk cycles without an osc edge. A search that ends on code 0 or 127 more than half a step from 512 counts raises fail in place of done: that is 2 counts at code 0, where a step is about 4 counts, and 1 count at code 127, where a step is about 2. A fall of en before done returns the code to 64 and restarts the search once en is high again. A fall of en after done keeps the code and done. After fail the logic holds until reset.
+
+| Row | Limit | Result | Run |
+| --- | --- | --- | --- |
+| logic_bench: failed checks of the self-checking bench around the model | 0 | 0 of 16 cases | L2 |
+| logic_reset: unknown outputs after reset in Icarus | 0 | 0 | L2 |
+| logic_slack: worst setup or hold slack after routing, slow and fast corners, 5% derate | 0 ns | 0.09 ns (hold, fast) | L2 |
+| logic_routed: violations after detailed routing | 0 | 0 | L2 |
+
+The logic bench (`benches/logic.py`) runs trim_ctrl in Verilator around the Verilog-A model, with the model's v1 through the project's slicer (transistors at tt) into osc and the 16 MHz clock of the loop bench. Its parts spread R by -15 to +25% and C by -15 to +25%, so they trim across the range, just below code 64, onto each rail and beyond each end. Further cases drop en before and after done, leave a 30 us gap in osc, add three short osc pulses, start no oscillation, and hold osc high. Each case is checked against the code whose count lies nearest 512 by the model's own frequency against code, found by a short run of model cores at fixed codes. Because a count is a whole number of clk cycles, the code on the other side of 512 is also right when one of its possible counts lies no farther from 512 than one of the nearest code's. The reset test (`tests/trim_ctrl_reset_tb.sv`, `make reset`) holds rst_n low in five stimulus patterns and reads every output at both clk edges for 4000 cycles after release. `flow/run_flow.py` (`make flow`) runs trim_ctrl through the OpenROAD flow of the kit at FLOW_HOME with the slow and fast Liberty corners, a 5% derate in the SDC and a hold margin of 0.1 ns, and reads the worst slack and the violations after detailed routing from the flow's own reports. The flow's `make lvs` is not used, because it fails as installed.
 
 ## Using it
 
-Tools: ngspice 45 with d_cosim, Icarus Verilog 13, Verilator, Yosys with read_slang, KLayout's Python module, Magic and netgen, Python 3 with numpy, and `signoff`, the project's sign-off command. The project needs `signoff` as installed on the design machines. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
+Tools: ngspice 45 with d_cosim, OpenVAF, Icarus Verilog 13, Verilator, Yosys with read_slang, OpenROAD with its flow scripts (ORFS), KLayout's Python module, Magic and netgen, Python 3 with numpy (and matplotlib for `doc/datasheet_plots.py`, which regenerates the datasheet's plots from a run's outputs and is not part of CI), and `signoff`, the project's sign-off command. The project needs `signoff` as installed on the design machines. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 
 ```
 make loop      # the whole loop at typical: trimmed frequency error, amplitude and code
 make layout    # the drawn cells into build/gds, their extraction and back-annotation
 make crossings # each block's shortest bench at the crossings, outside CI (doc/crossings.rst)
+make model-codes model-envelope  # the model's records over the codes and over the box (doc/model.rst)
+make logic     # the logic bench around the model, outside signoff, with a tt header of its own
+make reset     # the Icarus reset test of trim_ctrl
+make flow      # trim_ctrl through the OpenROAD flow at FLOW_HOME (/opt/orfs/flow unless set)
 .ci/run        # installs what is missing, then the test command below, then prints signoff/pending
 ```
 
@@ -131,8 +150,17 @@ Minutes of each bench in run G, from the first to the last file of each run fold
 | r3_reach, r5_headroom, bias, cmfb | 12 | 1.8 | 1.8 | 0.3 |
 | all | 54 | 314 | 421 | |
 
+The benches of the model and the logic are not in run G. The model bench took 2.5 CPU minutes at tt, 2.4 at ss_cold and 3.0 at ff_hot (run M1, the macro's 150 us at code 64 being most of it), the logic bench 8.0 CPU minutes for its 16 cases and the reset test (run L2), and the flow 2.7 CPU minutes on two threads. The two new faults rerun r1_detector at three corners (about 4 CPU minutes) and the logic bench (about 9).
+
 The spec check of run G took 44 minutes on 8 cores, and the whole CI run H 43.9 minutes and 298 CPU minutes, with the longest loop run at 16.4 minutes. The column of CPU minutes above overstates the load, because drift and startup run more simulations than signoff counts as jobs, so more than eight shared the cores at times. thd now runs 190 us and measures from 130 us, where the THD agrees with the 200 to 300 us window of run D within 0.1 dB, and r2_offset reads r1_detector's dc_shift_pct instead of a bench of its own. The power-down switches and the supply detector added about 60 devices to the macro, which took back more than those levers gave. The load stays over the 200 core-minutes that a 2-core CI machine allows within its 120 minutes, over the 30-minute aim on 8 cores, and the loop's 15-minute bound, and the item stands in signoff/pending (ci-time).
 
 ## Open items
 
-`signoff/pending` lists every row not met, with its figure, and every part not built yet (the model, the logic's own bench and flow, two of the planted faults and the datasheet). CI prints it at the end of every run. The planted faults built so far are a layout fault in signoff/ota.toml (the CMFB sense and reference gates swapped in layout/draw.py, caught by lvs) and a circuit fault in signoff/maaratone.toml (the bias start-up injector's gate tied to vss, caught by the bias_startup row).
+`signoff/pending` lists every row not met, with its figure, and every open finding. CI prints it at the end of every run. The four planted faults are [[fault]] entries that CI runs, each a patch whose first lines say it is a deliberate test bug:
+
+| Fault | Patch to | Caught by |
+| --- | --- | --- |
+| ota_cmfb_inputs_swapped | layout/draw.py: the CMFB sense and reference gates swapped | lvs of signoff/ota.toml |
+| bias_startup_leg_grounded | spice/bias.sp: the start-up injector's gate tied to vss | bias_startup row |
+| detector_replica_two_units | spice/peak_detector.sp: the replica follower on two discharge units, not three | r1_detector row (+9.8 to +15.6% at tt); the model bench's detector_amp_mv moves from 251 to 282 mV |
+| trim_neighbour_keeps_farther | rtl/trim_ctrl.sv: the neighbour step's comparison turned round | logic_bench row (8 of 16 cases fail) |
