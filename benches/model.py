@@ -411,8 +411,8 @@ def code_terms(codes):
 def trim_fit(codes, capacitances):
     """Unit capacitance, the capacitance at code 0, the seven bit weights and the 21 pair terms in units.
 
-    The units of one bit change with the state of the others, through the floating bottom plates
-    of the bits that are off, so each pair of bits gets a term of its own.
+    The units of one bit change with the state of the others, so each pair of bits gets a term of
+    its own.
     """
     codes = list(codes)
     c = np.asarray(capacitances, dtype=float)

@@ -10,6 +10,7 @@ Runs named here:
 - Run E: CI (`.ci/run`) on a clean clone of commit 2d96545 with an empty HOME, exit 0 after 41.6 minutes.
 - Runs F and G: `signoff run signoff/maaratone.toml` of the working tree with the supply detector, the power-down switches and the detector's new replica, before and after the start timeout was taken back (run G is the tree of the commit that follows 9ab05e1).
 - Run H: CI (`.ci/run`) on a clean clone of commit 23f6903 with an empty HOME, exit 0 after 43.9 minutes, with every figure equal to run G's.
+- Run J: CI (`.ci/run`) on a clean clone of commit 4730691 with an empty HOME, exit 0 after 53.1 minutes, with every figure of run H unchanged and the model and logic rows equal to runs M1 and L2.
 - Runs X1, X2 and X3: the crossings, doc/crossings.rst.
 - Run M1: the model bench, `signoff sim signoff/maaratone.toml model` at tt, ss_cold and ff_hot, and the model records of `make model-codes` and `make model-envelope` (doc/model.rst).
 - Run L2: `signoff sim signoff/maaratone.toml logic flow model --corner tt` of the working tree of the datasheet's commit.
@@ -239,9 +240,9 @@ Findings met in the model and logic work
      - tests/test_trim_ctrl.py, logic bench (top_rail_short)
      - Met: the part 1.2 steps beyond code 127 ends in fail in the logic tests (pytest in CI), and top_rail_short ends in fail in the logic bench (run L2).
    * - N2
-     - The trim array is not additive. A bit's share changes with the other bits through the floating bottom plates of the bits that are off, so the steps run from 0.08% (code 47 to 48) to 1.46% (code 15 to 16) at tt, against the 0.68% step of the plan's frequency budget; at ss_cold the trimmed code 31 sits on a 1.18% step.
+     - The trim array is not additive. A bit's share changes with the state of the other bits, so the steps run from 0.08% (code 47 to 48) to 1.46% (code 15 to 16) at tt, against the 0.68% step of the plan's frequency budget. At ss_cold the code nearest 500 kHz in the model, 31, sits on a 1.18% step.
      - major
-     - None yet. The frequency rows hold at every corner (run H), but a part trimmed on the worst step can be 0.73% off from quantisation alone. Tying the off bits' bottom plates to a fixed level is the fix to try.
+     - None yet. The frequency rows hold at every corner (run H), but a part trimmed on the worst step can be 0.73% off from quantisation alone. The model bench measures the array as signed off, which is the extracted one; the same AC on the schematic array is the next step, to tell the drawn coupling between bits from the switches' own.
      - make model-codes, the model's array against the AC of the extracted array
      - Not met: worst step 1.46% at tt, 1.42% at ss_cold (run M1, doc/model.rst). Open item trim-steps.
    * - N3

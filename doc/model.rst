@@ -98,7 +98,7 @@ The ready and timeout timers of the detector and the integrator charge a capacit
 
 One parameter stays an estimate: t_timeout, the start timeout after ready (110 us, the integrator's own comment at tt). It acts only when pk never reaches rel.
 
-The trim array is not additive. A bit's units change with the state of the other bits, through the floating bottom plates of the bits that are off: bit 0 adds 1.18 units with every other bit off and 0.69 with every other bit on (tt). Weights per bit alone missed the 128 codes by 56 fF rms and 156 fF at worst. With the pair terms the miss is 2.6 fF rms and 9 fF at worst (a least-squares fit to all 128 codes at tt, outside the bench).
+The trim array is not additive. A bit's units change with the state of the other bits (the mechanism is not traced): bit 0 adds 1.18 units with every other bit off and 0.69 with every other bit on (tt). Weights per bit alone missed the 128 codes by 56 fF rms and 156 fF at worst. With the pair terms the miss is 2.6 fF rms and 9 fF at worst (a least-squares fit to all 128 codes at tt, outside the bench).
 
 Bench
 -----

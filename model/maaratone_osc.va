@@ -27,8 +27,8 @@ module maaratone_osc(en, kick, b0, b1, b2, b3, b4, b5, b6, v1, v2, pk, vctl, q);
     parameter real c2_fixed = 6.143e-12 from (0:inf); // core AC at code 64 less bit 6
     parameter real c_unit = 41.45e-15 from (0:inf);   // trim_array AC, (C(127) - C(0)) / 127 per side
     // Each bit's weight in units with every other bit off, and a term for each pair of bits on
-    // together. The units of a bit change with the state of the others through the floating bottom
-    // plates of the bits that are off, which a weight per bit alone misses by up to 3.7 units.
+    // together. The units of a bit change with the state of the others, which a weight per bit
+    // alone misses by up to 3.7 units.
     parameter real w0 = 1.186 from [0:inf);           // trim_array AC, least squares over 37 codes
     parameter real w1 = 2.593 from [0:inf);
     parameter real w2 = 5.189 from [0:inf);

@@ -55,7 +55,7 @@ Review rows of the project's own:
 | r1_detector (R1), at -40, 27 and 105 C | ±4.4% | +0.6, +0.5, -0.7% | +0.1, -0.0, -1.3% | +1.3, +1.3, +0.2% | met |
 | r2_offset (R2), r1_detector's dc_shift_pct at the three temperatures | ±0.5% | 0% | 0% | 0% | met |
 
-The drawn cells' own configurations pass (signoff/ota.toml, signoff/ota_agc.toml and signoff/trim_array.toml, SIGNOFF PASS on the working tree of run G). Run H is `.ci/run` on a clean clone of commit 23f6903 with an empty HOME: exit 0 after 43.9 minutes and 298 CPU minutes (user and system time of the whole run), SIGNOFF OPEN for signoff/maaratone.toml with every failure on signoff/pending, SIGNOFF PASS for the three drawn cells, and every figure equal to run G's.
+The drawn cells' own configurations pass (signoff/ota.toml, signoff/ota_agc.toml and signoff/trim_array.toml, SIGNOFF PASS on the working tree of run G). Run H is `.ci/run` on a clean clone of commit 23f6903 with an empty HOME: exit 0 after 43.9 minutes and 298 CPU minutes (user and system time of the whole run), SIGNOFF OPEN for signoff/maaratone.toml with every failure on signoff/pending, SIGNOFF PASS for the three drawn cells, and every figure equal to run G's. Run J is the same on commit 4730691, which adds the model, the logic bench, the flow and the datasheet: exit 0 after 53.1 minutes and 367 CPU minutes, SIGNOFF OPEN for signoff/maaratone.toml with every failure on signoff/pending and its three faults caught, SIGNOFF PASS for the three drawn cells, every figure of run H unchanged, and the model and logic rows equal to runs M1 and L2.
 
 The datasheet (doc/datasheet.rst) gives the same figures with minimum, typical and maximum, the curves and the rows not met. Run M1 is `signoff sim signoff/maaratone.toml model` at tt, ss_cold and ff_hot with the model records of `make model-codes` and `make model-envelope` (doc/model.rst). Run L2 is `signoff sim signoff/maaratone.toml logic model --corner tt` of the working tree of the datasheet's commit, with the flow's figures from `signoff sim signoff/maaratone.toml logic flow --corner tt` of commit d1a88fc, whose RTL is the same.
 
@@ -136,23 +136,24 @@ The start-up bench runs five cases side by side: the enable edge, a 100 us suppl
 
 ## Bench times
 
-Minutes of each bench in run G, from the first to the last file of each run folder. For drift and startup, which run two and three simulations at a time, the CPU column adds up their simulations. Run G shared the 8 cores with the crossings (about four more simulations) for its first 20 minutes, so these figures are high by up to half.
+Minutes of each bench in CI run J, from the first to the last file of each run folder. For drift and startup, which run two and three simulations at a time, and for the model bench, whose macro runs beside its block decks, the CPU column adds up their simulations. Every bench shared the 8 cores with the others, and drift and startup run more simulations than signoff counts as jobs, so these figures are high; the whole run's CPU time below is the measured one.
 
 | Bench | Runs | Minutes in all | CPU minutes | Longest run |
 | --- | --- | --- | --- | --- |
-| loop (tt, ss_cold, ff_hot, and ss_cold and ff_hot at 27 C, 1.2 V) | 5 | 87.2 | 87.2 | 18.0 |
-| thd (two macros, 190 us) | 3 | 55.1 | 55.1 | 20.6 |
-| amp (8 samples at 3 corners, 200 us) | 24 | 67.3 | 67.3 | 4.7 |
-| startup (five cases) | 3 | 43.9 | 124.6 | 15.5 |
-| drift (trimmed code, reference and four box corners) | 3 | 40.7 | 67.4 | 15.2 |
-| r1_detector (also gives r2_offset) | 3 | 10.9 | 10.9 | 3.8 |
-| current | 1 | 6.9 | 6.9 | 6.9 |
-| r3_reach, r5_headroom, bias, cmfb | 12 | 1.8 | 1.8 | 0.3 |
-| all | 54 | 314 | 421 | |
+| startup (five cases) | 3 | 46.2 | 129.2 | 17.0 |
+| loop (tt, ss_cold, ff_hot, and ss_cold and ff_hot at 27 C, 1.2 V) | 5 | 94.6 | 94.6 | 19.5 |
+| amp (8 samples at 3 corners, 200 us) | 24 | 74.3 | 74.3 | 4.9 |
+| drift (trimmed code, reference and four box corners) | 3 | 43.9 | 70.8 | 16.6 |
+| thd (two macros, 190 us) | 3 | 59.0 | 59.0 | 22.0 |
+| model (block decks, model and macro at code 64) | 3 | 12.6 | 17.9 | 4.9 |
+| current | 1 | 6.8 | 6.8 | 6.8 |
+| logic (16 cases around the model, reset test) | 1 | 6.5 | 6.5 | 6.5 |
+| r1_detector (also gives r2_offset) | 3 | 6.5 | 6.5 | 2.5 |
+| flow (two threads) | 1 | 3.8 | 3.8 | 3.8 |
+| r3_reach, r5_headroom, bias, cmfb | 12 | 1.2 | 1.2 | 0.2 |
+| all | 59 | 355 | 471 | |
 
-The benches of the model and the logic are not in run G. The model bench took 2.5 CPU minutes at tt, 2.4 at ss_cold and 3.0 at ff_hot (run M1, the macro's 150 us at code 64 being most of it), the logic bench 8.0 CPU minutes for its 16 cases and the reset test (run L2), and the flow 2.7 CPU minutes on two threads. The two new faults rerun r1_detector at three corners (about 4 CPU minutes) and the logic bench (about 9).
-
-The spec check of run G took 44 minutes on 8 cores, and the whole CI run H 43.9 minutes and 298 CPU minutes, with the longest loop run at 16.4 minutes. The column of CPU minutes above overstates the load, because drift and startup run more simulations than signoff counts as jobs, so more than eight shared the cores at times. thd now runs 190 us and measures from 130 us, where the THD agrees with the 200 to 300 us window of run D within 0.1 dB, and r2_offset reads r1_detector's dc_shift_pct instead of a bench of its own. The power-down switches and the supply detector added about 60 devices to the macro, which took back more than those levers gave. The load stays over the 200 core-minutes that a 2-core CI machine allows within its 120 minutes, over the 30-minute aim on 8 cores, and the loop's 15-minute bound, and the item stands in signoff/pending (ci-time).
+Run alone, the model bench took 2.5 CPU minutes at tt, 2.4 at ss_cold and 3.0 at ff_hot (run M1), the logic bench 8.0 CPU minutes (run L2) and the flow 2.7. The faults of signoff/maaratone.toml took 4.7 minutes in run J. The whole CI run J took 53.1 minutes and 367 CPU minutes (user and system time), against 43.9 and 298 for run H; the model bench, the logic bench, the flow and the two new faults make most of the difference. thd runs 190 us and measures from 130 us, where the THD agrees with the 200 to 300 us window of run D within 0.1 dB, and r2_offset reads r1_detector's dc_shift_pct instead of a bench of its own. The load stays over the 200 core-minutes that a 2-core CI machine allows within its 120 minutes, over the 30-minute aim on 8 cores, and the loop's 15-minute bound, and the item stands in signoff/pending (ci-time).
 
 ## Open items
 
