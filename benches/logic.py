@@ -22,6 +22,9 @@ from measure import MeasureError, crossings, frequency, read_wrdata  # noqa: E40
 from runner import BenchError, deck_text, signoff_inputs, simulate  # noqa: E402
 from startup import corner_vdd  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "model"))
+from measure_model import CORE as CORE_PARAMETERS, PAIRS, code_units, ideal_frequency, model_defaults  # noqa: E402
+
 # TRIM SEARCH
 CLOCK_HZ = 16e6
 COUNTED_PERIODS = 16
@@ -55,9 +58,6 @@ RELATION_WAVEFORM = "codes.txt"
 MODEL_SOURCE = ROOT / "model" / "maaratone_osc.va"
 RTL_SOURCES = (ROOT / "rtl" / "trim_ctrl_cosim.sv", ROOT / "rtl" / "trim_ctrl.sv")
 RESET_SCRIPT = ROOT / "tests" / "reset_check.sh"
-PAIRS = tuple((low, high) for low in range(7) for high in range(low + 1, 7))
-CORE_PARAMETERS = ("gm1", "gm2", "c1_fixed", "c2_fixed", "c_unit", *(f"w{bit}" for bit in range(7)),
-                   *(f"w{low}{high}" for low, high in PAIRS))
 
 
 class ResultError(BenchError):
@@ -113,31 +113,6 @@ CASES = (
 )
 
 
-# MODEL PARAMETERS
-
-PARAMETER = re.compile(r"^\s*parameter\s+real\s+(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b", re.MULTILINE)
-
-
-def model_defaults(text):
-    """Default values of the core's parameters in the Verilog-A source."""
-    found = {}
-    for name, value in PARAMETER.findall(text):
-        if name in found:
-            raise BenchError(f"model parameter {name} is declared twice")
-        found[name] = float(value)
-    missing = [name for name in CORE_PARAMETERS if name not in found]
-    if missing:
-        raise BenchError(f"the model declares no numeric default for {', '.join(missing)}")
-    return {name: found[name] for name in CORE_PARAMETERS}
-
-
-def code_units(code, defaults):
-    """Units of a whole code, with the array's pair terms as the model counts them."""
-    bits = [code >> bit & 1 for bit in range(7)]
-    units = sum(defaults[f"w{bit}"] for bit in range(7) if bits[bit])
-    return units + sum(defaults[f"w{low}{high}"] for low, high in PAIRS if bits[low] and bits[high])
-
-
 def target_units(target, defaults):
     """Units at a fractional code, straight between whole codes and beyond the rails."""
     low = min(max(math.floor(target), 0), TOP_CODE - 1)
@@ -147,11 +122,7 @@ def target_units(target, defaults):
 
 def formula_count(code, parameters):
     """Count at a code from w^2 = Gm1 Gm2 / (C1 C2), before the model's own losses."""
-    units = code_units(code, parameters)
-    c1 = parameters["c1_fixed"] + units * parameters["c_unit"]
-    c2 = parameters["c2_fixed"] + units * parameters["c_unit"]
-    hz = math.sqrt(parameters["gm1"] * parameters["gm2"] / (c1 * c2)) / (2 * math.pi)
-    return CLOCK_HZ * COUNTED_PERIODS / hz
+    return CLOCK_HZ * COUNTED_PERIODS / ideal_frequency(code, parameters)
 
 
 def part_parameters(part, defaults, calibration=1.0):
@@ -618,7 +589,7 @@ def main(argv=None):
         header_path, netlist, folder = signoff_inputs()
         header = header_path.read_text()
         vdd = corner_vdd(header)
-        defaults = model_defaults(MODEL_SOURCE.read_text())
+        defaults = model_defaults(MODEL_SOURCE)
 
         osdi = build_model(folder / "model")
         cosim = build_logic(folder / "verilator")

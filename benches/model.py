@@ -29,6 +29,7 @@ from measure import (  # noqa: E402
     signal,
 )
 from runner import KIT, BenchError, deck_text, signoff_inputs, simulate, used_fallback  # noqa: E402
+from startup import corner_vdd  # noqa: E402
 
 MODEL_SOURCE = ROOT / "model" / "maaratone_osc.va"
 OSDI = "maaratone_osc.osdi"
@@ -106,24 +107,17 @@ def printed(text, names):
 
 def header_conditions(text):
     """Supply and temperature that a corner header sets."""
-    vdd = temp = None
+    temp = None
     for line in text.splitlines():
-        words = line.replace("=", " = ").split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        try:
-            if keyword == ".temp" and len(words) > 1:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".temp":
+            try:
                 temp = float(words[1])
-            elif keyword == ".param":
-                for index, word in enumerate(words[:-2]):
-                    if word.lower() == "vdd" and words[index + 1] == "=":
-                        vdd = float(words[index + 2])
-        except ValueError:
-            raise BenchError(f"header line {line.strip()!r} holds no number") from None
-    if vdd is None or temp is None:
-        raise BenchError("the header sets no vdd parameter or no .temp")
-    return vdd, temp
+            except ValueError:
+                raise BenchError(f"header line {line.strip()!r} holds no number") from None
+    if temp is None:
+        raise BenchError("the header sets no .temp")
+    return corner_vdd(text), temp
 
 
 def kit_header(name, process, extreme, vdd, temp):

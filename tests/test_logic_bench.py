@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import logic  # noqa: E402
 from runner import BenchError  # noqa: E402
+from measure.errors import MeasureError  # noqa: E402
 
 VDD = 1.2
 
@@ -70,20 +71,22 @@ def test_relation_that_misses_512_fails():
 
 # PARTS
 
-def test_model_defaults_and_formula():
-    defaults = logic.model_defaults(logic.MODEL_SOURCE.read_text())
-    assert set(defaults) == set(logic.CORE_PARAMETERS)
+def test_model_defaults_and_formula(tmp_path):
+    defaults = logic.model_defaults(logic.MODEL_SOURCE)
+    assert set(logic.CORE_PARAMETERS) <= set(defaults)
     flat = dict(defaults, gm1=25e-6, gm2=25e-6, c1_fixed=8e-12, c2_fixed=8e-12, c_unit=41.6e-15)
     # 25 uS on 8 pF runs at 497.4 kHz, 514.7 counts
     assert logic.formula_count(0, flat) == pytest.approx(514.72, abs=0.01)
     assert logic.formula_count(127, flat) > logic.formula_count(126, flat)
-    with pytest.raises(BenchError, match="gm2"):
-        logic.model_defaults("parameter real gm1 = 25e-6 from (0:inf);\n")
+    source = tmp_path / "short.va"
+    source.write_text("parameter real gm1 = 25e-6 from (0:inf);\n")
+    with pytest.raises(MeasureError, match="gm2"):
+        logic.model_defaults(source)
 
 
 @pytest.mark.parametrize("r_spread, target", [(0.15, 6.1), (-0.10, 95.9), (0.25, -6.0)])
 def test_part_lands_on_its_target(r_spread, target):
-    defaults = logic.model_defaults(logic.MODEL_SOURCE.read_text())
+    defaults = logic.model_defaults(logic.MODEL_SOURCE)
     parameters, c_spread = logic.part_parameters(logic.Part("test", r_spread, target), defaults)
     assert parameters["gm1"] == pytest.approx(defaults["gm1"] / (1 + r_spread))
     counts = [logic.formula_count(code, parameters) for code in range(128)]
@@ -93,7 +96,7 @@ def test_part_lands_on_its_target(r_spread, target):
 
 
 def test_calibration_moves_the_target():
-    defaults = logic.model_defaults(logic.MODEL_SOURCE.read_text())
+    defaults = logic.model_defaults(logic.MODEL_SOURCE)
     nominal, _ = logic.part_parameters(logic.Part("nominal", 0.0), defaults)
     counts = {code: 1.002 * logic.formula_count(code, nominal) for code in range(60, 67)}
     calibration = logic.calibration_of(counts, nominal)
@@ -105,7 +108,7 @@ def test_calibration_moves_the_target():
 
 
 def test_relation_codes_stay_in_range():
-    defaults = logic.model_defaults(logic.MODEL_SOURCE.read_text())
+    defaults = logic.model_defaults(logic.MODEL_SOURCE)
     low, _ = logic.part_parameters(logic.Part("low", 0.25, -6.0), defaults)
     high, _ = logic.part_parameters(logic.Part("high", -0.15, 137.0), defaults)
     assert logic.relation_codes(low) == list(range(7))

@@ -120,7 +120,7 @@ make crossings # each block's shortest bench at the crossings, outside CI (doc/c
 make model-codes model-envelope  # the model's records over the codes and over the box (doc/model.rst)
 make logic     # the logic bench around the model, outside signoff, with a tt header of its own
 make reset     # the Icarus reset test of trim_ctrl
-make flow      # trim_ctrl through the OpenROAD flow at FLOW_HOME (/opt/orfs/flow unless set)
+make flow      # trim_ctrl through the OpenROAD flow at FLOW_HOME, which .ci/run sets to /opt/orfs/flow when it is unset
 .ci/run        # installs what is missing, then the test command below, then prints signoff/pending
 ```
 
