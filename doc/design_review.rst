@@ -11,6 +11,7 @@ Runs named here:
 - Runs F and G: `signoff run signoff/maaratone.toml` of the working tree with the supply detector, the power-down switches and the detector's new replica, before and after the start timeout was taken back (run G is the tree of the commit that follows 9ab05e1).
 - Run H: CI (`.ci/run`) on a clean clone of commit 23f6903 with an empty HOME, exit 0 after 43.9 minutes, with every figure equal to run G's.
 - Run J: CI (`.ci/run`) on a clean clone of commit 4730691 with an empty HOME, exit 0 after 53.1 minutes, with every figure of run H unchanged and the model and logic rows equal to runs M1 and L2.
+- Run K: the same CI on commit 148f967, exit 0 after 48.6 minutes, with every figure equal to run J's.
 - Runs X1, X2 and X3: the crossings, doc/crossings.rst.
 - Run M1: the model bench, `signoff sim signoff/maaratone.toml model` at tt, ss_cold and ff_hot, and the model records of `make model-codes` and `make model-envelope` (doc/model.rst).
 - Run L2: `signoff sim signoff/maaratone.toml logic flow model --corner tt` of the working tree of the datasheet's commit.

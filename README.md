@@ -55,13 +55,13 @@ Review rows of the project's own:
 | r1_detector (R1), at -40, 27 and 105 C | ±4.4% | +0.6, +0.5, -0.7% | +0.1, -0.0, -1.3% | +1.3, +1.3, +0.2% | met |
 | r2_offset (R2), r1_detector's dc_shift_pct at the three temperatures | ±0.5% | 0% | 0% | 0% | met |
 
-The drawn cells' own configurations pass (signoff/ota.toml, signoff/ota_agc.toml and signoff/trim_array.toml, SIGNOFF PASS on the working tree of run G). Run H is `.ci/run` on a clean clone of commit 23f6903 with an empty HOME: exit 0 after 43.9 minutes and 298 CPU minutes (user and system time of the whole run), SIGNOFF OPEN for signoff/maaratone.toml with every failure on signoff/pending, SIGNOFF PASS for the three drawn cells, and every figure equal to run G's. Run J is the same on commit 4730691, which adds the model, the logic bench, the flow and the datasheet: exit 0 after 53.1 minutes and 367 CPU minutes, SIGNOFF OPEN for signoff/maaratone.toml with every failure on signoff/pending and its three faults caught, SIGNOFF PASS for the three drawn cells, every figure of run H unchanged, and the model and logic rows equal to runs M1 and L2.
+The drawn cells' own configurations pass (signoff/ota.toml, signoff/ota_agc.toml and signoff/trim_array.toml, SIGNOFF PASS on the working tree of run G). Run H is `.ci/run` on a clean clone of commit 23f6903 with an empty HOME: exit 0 after 43.9 minutes and 298 CPU minutes (user and system time of the whole run), SIGNOFF OPEN for signoff/maaratone.toml with every failure on signoff/pending, SIGNOFF PASS for the three drawn cells, and every figure equal to run G's. Run J is the same on commit 4730691, which adds the model, the logic bench, the flow and the datasheet: exit 0 after 53.1 minutes and 367 CPU minutes, SIGNOFF OPEN for signoff/maaratone.toml with every failure on signoff/pending and its three faults caught, SIGNOFF PASS for the three drawn cells, every figure of run H unchanged, and the model and logic rows equal to runs M1 and L2. Run K is the same on commit 148f967, after the logic bench was made to read the model's defaults through the model's own measurement module: exit 0 after 48.6 minutes and 334 CPU minutes, with every figure equal to run J's.
 
 The datasheet (doc/datasheet.rst) gives the same figures with minimum, typical and maximum, the curves and the rows not met. Run M1 is `signoff sim signoff/maaratone.toml model` at tt, ss_cold and ff_hot with the model records of `make model-codes` and `make model-envelope` (doc/model.rst). Run L2 is `signoff sim signoff/maaratone.toml logic model --corner tt` of the working tree of the datasheet's commit, with the flow's figures from `signoff sim signoff/maaratone.toml logic flow --corner tt` of commit d1a88fc, whose RTL is the same.
 
 ## Model
 
-`model/maaratone_osc.va` is a Verilog-A model of the core's characteristic equation and the AGC envelope in continuous time, compiled by OpenVAF. The model bench (`benches/model.py`) takes every parameter at the corner from simulations of the cells as signed off: the core's admittance at code 64 for Gm, C and the losses, the trim array's AC at 37 codes for the bit and pair weights, DC sweeps of ota and ota_agc for the compression, and transients and sweeps of the detector and the integrator. It then runs the model and the macro at code 64 and prints their settled frequencies, amplitudes and start-up side by side. The model's frequency holds within 0.5% of the macro's at every corner, its amplitude within 3.4 mV, and its start-up agrees at ss_cold but rings longer at tt and ff_hot (open item model-envelope). The logic bench trims the model's nominal part to code 59, the code the macro's loop ends on at tt. `make model-codes` records the frequency at all 128 codes at the three corners and `make model-envelope` the start-up over the supply and temperature box, with their results and failures in doc/model.rst.
+`model/maaratone_osc.va` is a Verilog-A model of the core's characteristic equation and the AGC envelope in continuous time, compiled by OpenVAF. The model bench (`benches/model.py`) takes every parameter at the corner from simulations of the cells as signed off: the core's admittance at code 64 for Gm, C and the losses, the trim array's AC at 37 codes for the bit and pair weights, DC sweeps of ota and ota_agc for the compression, and transients and sweeps of the detector and the integrator. It then runs the model and the macro at code 64 and prints their settled frequencies, amplitudes and start-up side by side. The model's frequency holds within 0.5% of the macro's (extracted core) at every corner, its amplitude within 3.4 mV, and its start-up agrees at ss_cold but rings longer at tt and ff_hot (run M1, open item model-envelope). The logic bench trims the model's nominal part to code 59 (run L2), the code the macro's loop ends on at tt (run H, extracted). `make model-codes` records the frequency at all 128 codes at the three corners and `make model-envelope` the start-up over the supply and temperature box, with their results and failures in doc/model.rst.
 
 ## Blocks
 
