@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 ROOT := $(abspath .)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
@@ -68,7 +69,8 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB
-loop: rtl
+# The whole loop at tt on the drawn cells: the trimmed code, frequency error and amplitude.
+loop: rtl layout
 	signoff sim signoff/maaratone.toml loop --corner tt
 
 # SIGN-OFF
@@ -100,14 +102,25 @@ build/annotated/%.spice: build/gds/%.gds layout/backannotate.py signoff/%.toml
 CROSSING_CORNERS := ss_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := amp cell_ota cell_ota_agc cell_trim_array r1_detector r3_reach r5_headroom bias cmfb
 
+# The box points: x at each process with its passives at the four supply and temperature
+# corners, and the enable and ramp start cases where x is lowest and highest.
+BOX_RUNS := start_x:tt_box,ss_box,ff_box:vdd=1.08,1.32:temp=-40,105 \
+	startup_box:tt_box,ff_box:vdd=1.08:temp=105 \
+	startup_box:ss_box:vdd=1.32:temp=-40
+
 crossings: rtl layout
 	@mkdir -p build/crossings && rm -f build/crossings/failed
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim crossings/maaratone_crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
 	    > build/crossings/$$bench-$$corner.log 2>&1 || echo "$$bench $$corner: signoff sim failed" >> build/crossings/failed; \
-	done & done; wait
+	done & done; \
+	for run in $(BOX_RUNS); do ( IFS=: read bench corners vdd temp <<< "$$run"; name=$$bench-$${corners%%,*}-$${vdd#vdd=}; \
+	  signoff sim crossings/maaratone_crossings.toml $$bench --corner $$corners --at $$vdd --at $$temp \
+	    --out build/crossings/$$name > build/crossings/$$name.log 2>&1 || echo "$$run: signoff sim failed" >> build/crossings/failed ) & \
+	done; wait
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 	  grep -h "^$$bench $$corner" build/crossings/$$bench-$$corner.log || echo "$$bench $$corner: no figures"; done; done
+	@grep -h "^start_x \|^startup_box \|^startup " build/crossings/start*.log
 	@! cat build/crossings/failed 2>/dev/null
 
 # LAYOUT RULES

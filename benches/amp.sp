@@ -18,18 +18,22 @@ Xdut outp outn vcm vamp en lo lo lo lo lo lo hi osc vdd 0 maaratone
 Cosc osc 0 20f
 
 * LOAD AND KICK
-* The kick lands 12 us after the enable edge, once the bias and the detector's ready timer are up.
-* A kick into the unbiased core dies before the core has any gain.
+* The kick lands 29 us after the enable edge, after the detector's ready timer at every corner,
+* and sets n2 about 250 mV apart. pk passes rel within a cycle and the integrator takes over
+* near the settled amplitude, so the span needs no growth from 1 mV, which the startup bench
+* covers.
 Clp outp 0 0.5p
 Cln outn 0 0.5p
-Ikick outp outn pulse(0 1u 13u 5n 5n 10n 1)
+Ikick outp outn pulse(0 58u 30u 5n 5n 10n 1)
+
+.options reltol=1e-3
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(vcm) v(xdut.n1p) v(xdut.n1n) v(xdut.pk) v(xdut.rep) v(xdut.xagc.vctl)
-tran 20n 200u
+save v(outp) v(outn) v(vcm) v(xdut.n1p) v(xdut.n1n) v(xdut.pk) v(xdut.rep) v(xdut.xagc.vctl) v(xdut.xatk.atkb) v(xdut.xagc.q)
+tran 20n 170u
 set wr_vecnames
 set wr_singlescale
-wrdata amp.txt v(outp) v(outn) v(vcm) v(xdut.n1p) v(xdut.n1n) v(xdut.pk) v(xdut.rep) v(xdut.xagc.vctl)
+wrdata amp.txt v(outp) v(outn) v(vcm) v(xdut.n1p) v(xdut.n1n) v(xdut.pk) v(xdut.rep) v(xdut.xagc.vctl) v(xdut.xatk.atkb) v(xdut.xagc.q)
 .endc
 .end

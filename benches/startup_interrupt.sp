@@ -25,10 +25,10 @@ Ikick2 outp outn pulse(0 1u 62u 5n 5n 10n 1)
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(xdut.xagc.q)
+save v(outp) v(outn) v(xdut.xagc.q) v(xdut.xagc.late)
 tran 20n 310u
 set wr_vecnames
 set wr_singlescale
-wrdata startup.txt v(outp) v(outn) v(xdut.xagc.q)
+wrdata startup.txt v(outp) v(outn) v(xdut.xagc.q) v(xdut.xagc.late)
 .endc
 .end

@@ -17,9 +17,8 @@ Cosc osc 0 20f
 
 * KICKS
 * Noise starts the growth as soon as the core has gain, which on this ramp comes between 70 and
-* 105 us with the corner. A single kick at 107 us came 33 us after the start was armed at
-* ff_hot, late enough for the start timeout to end it, which noise would not allow. One kick
-* every 10 us through the last 30% of the ramp stands in for it. Settling is counted from 95 us.
+* 105 us with the corner. One kick every 10 us through the last 30% of the ramp, and one at
+* 107 us, stand in for it. Settling is counted from 95 us.
 Ikick70 outp outn pulse(0 1u 70u 5n 5n 10n 1)
 Ikick80 outp outn pulse(0 1u 80u 5n 5n 10n 1)
 Ikick90 outp outn pulse(0 1u 90u 5n 5n 10n 1)
@@ -28,10 +27,10 @@ Ikick107 outp outn pulse(0 1u 107u 5n 5n 10n 1)
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(xdut.xagc.q)
+save v(outp) v(outn) v(xdut.xagc.q) v(xdut.xagc.late)
 tran 20n 355u
 set wr_vecnames
 set wr_singlescale
-wrdata startup.txt v(outp) v(outn) v(xdut.xagc.q)
+wrdata startup.txt v(outp) v(outn) v(xdut.xagc.q) v(xdut.xagc.late)
 .endc
 .end

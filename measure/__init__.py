@@ -1,8 +1,10 @@
 from .errors import MeasureError, NotSettled
 from .waveform import (
     amplitude,
+    count_edges,
     crossings,
     envelope_at,
+    envelope_move,
     frequency,
     period_amplitudes,
     settle_and_overshoot,
@@ -16,8 +18,10 @@ __all__ = [
     "MeasureError",
     "NotSettled",
     "amplitude",
+    "count_edges",
     "crossings",
     "envelope_at",
+    "envelope_move",
     "frequency",
     "period_amplitudes",
     "read_wrdata",

@@ -4,7 +4,7 @@ import re
 import sys
 
 from .errors import MeasureError
-from .waveform import amplitude, frequency, settle_and_overshoot, thd, time_mean
+from .waveform import amplitude, count_edges, envelope_move, frequency, settle_and_overshoot, thd, time_mean
 from .wrdata import read_wrdata, signal
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -17,6 +17,8 @@ DEFAULT_NAMES = {
     "thd": "thd_dbc",
     "idd": "idd_ua",
     "mean": "mean",
+    "move": "move",
+    "edges": "edges",
 }
 
 
@@ -33,7 +35,7 @@ def spice_number(text):
 
 def _parser():
     parser = argparse.ArgumentParser(prog="python3 -m measure", description="Figures from an ngspice wrdata file.")
-    parser.add_argument("figure", choices=["freq", "freqerr", "amp", "thd", "startup", "idd", "mean"])
+    parser.add_argument("figure", choices=["freq", "freqerr", "amp", "thd", "startup", "idd", "mean", "move", "edges"])
     parser.add_argument("file")
     parser.add_argument("--signal", required=True, help='vector or weighted sum, e.g. "v(outp)-v(outn)" or "0.5*v(a)+0.5*v(b)"')
     parser.add_argument("--columns", help="vector names in wrdata order, for files written without wr_vecnames")
@@ -50,6 +52,9 @@ def _parser():
     parser.add_argument("--min-periods", type=int, default=16, help="fewest periods for freq and freqerr")
     parser.add_argument("--tolerance", type=float, default=0.05, help="settling band for startup, as a fraction")
     parser.add_argument("--final-periods", type=int, default=20, help="periods that set the final amplitude")
+    parser.add_argument("--limit", type=spice_number, help="largest envelope move allowed, in the scaled unit, for move")
+    parser.add_argument("--level", type=spice_number, help="crossing level for edges (V)")
+    parser.add_argument("--edge", choices=["rising", "falling"], default="falling", help="direction for edges")
     return parser
 
 
@@ -97,6 +102,19 @@ def _figures(args):
 
     if args.figure == "mean":
         return [(name, time_mean(t, x, args.t_start))]
+
+    # The envelope must hold still over the window of a settled figure, so a move past --limit
+    # fails rather than printing.
+    if args.figure == "move":
+        move = envelope_move(t, x, args.t_start, args.periods)
+        if args.limit is not None and abs(move) > args.limit:
+            raise MeasureError(f"the envelope moves {move:.6g} over the window, more than {args.limit:g}")
+        return [(name, move)]
+
+    if args.figure == "edges":
+        if args.level is None:
+            raise MeasureError("edges needs --level")
+        return [(name, count_edges(t, x, args.level, args.edge, args.t_start))]
 
     # ngspice gives a supply source current as negative while the source delivers it.
     current = 1e6 * time_mean(t, x, args.t_start)

@@ -143,6 +143,27 @@ def amplitude(t, x, t_start=None, periods=20):
     return float(np.mean(amplitudes[-periods:]))
 
 
+def envelope_move(t, x, t_start=None, periods=None):
+    """Change of the envelope over the last whole periods after t_start, from a straight line
+    fitted to the period amplitudes: positive where it grows."""
+    t, x = _window(t, x, t_start)
+    middles, amplitudes = period_amplitudes(t, x)
+    if periods is not None:
+        if periods < 2:
+            raise MeasureError(f"an envelope move needs at least two periods, not {periods}")
+        middles, amplitudes = middles[-periods:], amplitudes[-periods:]
+    if amplitudes.size < max(periods or 2, 2):
+        raise MeasureError(f"{amplitudes.size} full periods found, at least {max(periods or 2, 2)} needed")
+    slope = np.polyfit(middles - middles[0], amplitudes, 1)[0]
+    return float(slope * (middles[-1] - middles[0]))
+
+
+def count_edges(t, x, level, edge, t_start=None):
+    """Crossings of level in one direction after t_start."""
+    t, x = _window(t, x, t_start)
+    return int(crossings(t, x, level, edge).size)
+
+
 def _resample(t, x, grid):
     """Four-point Lagrange interpolation on a non-uniform grid."""
     i = np.clip(np.searchsorted(t, grid, side="right") - 1, 1, t.size - 3)

@@ -105,13 +105,13 @@ XMb2p qb q bx vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 XMb1n qb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMb2n qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* START TIMEOUT
-* late falls about 110 us after the detector is ready at tt and 55 us at ff_hot, and ends the
-* start if pk has not reached rel by then. At ff, 1.08 V and 105 C the losses grow past what
-* the preset and boost cover, and without it the start never ended and the oscillation died.
-* The integrator then takes over. A timeout twice as long held the start there so long that
-* the drift bench's points at 1.08 V and 105 C had not settled, or not started, by 150 us.
-XMtop tmo cpd vdd vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 25 nA
+* WATCHDOG
+* late falls about 540 us after the detector is ready at tt, 300 us at ff and 105 C and 1.3 ms
+* at ss and -40 C, three times the slowest normal release or more, and ends only a start that
+* pk has not ended by reaching rel. The startup bench counts such a start as failed. A 110 us timeout here once decided the
+* start wherever the losses were high and handed a small envelope to the integrator, which
+* then wound up and overshot by 25%.
+XMtop tmo cpd vdd vdd sg13_lv_pmos w=1u l=50u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 5 nA
 XCtmo tmo vss cap_cmim w=57.7u l=57.7u
 XMtor tmo hold tox vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMtors tox hold vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -119,8 +119,10 @@ XMtip late tmo vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68
 XMtin late tmo vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * START BOOST
-* 625 nA more in gm4's follower while q is high shifts the steering toward gm4, so the
-* envelope grows 10% a cycle at ss_cold and 25% at tt; the shift goes at once when q falls
-XMbs boostx ibias vss vss sg13_lv_nmos w=2.5u l=4u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* 1.5 uA more in gm4's follower while q is high shifts the steering toward gm4. That puts the
+* start conductance x between 5.9% of Gm1 (ff, 1.08 V, 105 C) and 20.4% (ss, 1.32 V, -40 C)
+* over the box, inside the 4 to 22% where the model starts every case within 100 cycles and
+* under 20%. The shift goes at once when q falls.
+XMbs boostx ibias vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=13.68u pd=13.68u
 XMbsw g4 q boostx vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends agc_integrator

@@ -6,6 +6,7 @@ Xcore n1p n1n outp outn vcm b0 b1 b2 b3 b4 b5 b6 ib1 ib2 igm3 igm4 en vdd vss os
 Xpd outp outn vcm vamp pk rep rel rdy ibpd en vdd vss peak_detector
 Xagc pk rep rel rdy ibagc igm3 igm4 ibint en vdd vss agc_integrator
 Xsl n1p n1n osc ibsl vdd vss slicer
+Xatk outp outn pk vamp ibpd en vdd vss attack
 
 * WIRE LOADS
 * estimated routing between the blocks

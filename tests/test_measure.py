@@ -12,6 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import (  # noqa: E402
+    count_edges,
+    envelope_move,
     MeasureError,
     NotSettled,
     amplitude,
@@ -623,3 +625,67 @@ def test_cli_window_after_done(capsys, tmp_path):
                         singlescale=True, vecnames=True)
     code, _, err = run_cli(capsys, "freqerr", flat, "--signal", "v(outp)", "--target", "500k", "--after", "v(donev)")
     assert code == 1 and "never rises" in err
+
+
+# ENVELOPE MOVE AND EDGES
+
+def test_envelope_move_of_a_linear_ramp():
+    # 250 mV growing by 1 mV a period: 19 mV from the first to the last of the last 20 periods
+    t = jittered_grid(60, 80)
+    envelope = 0.25 + 1e-3 * t / T0
+    x = envelope * np.sin(2 * np.pi * F0 * t)
+    assert envelope_move(t, x, periods=20) == pytest.approx(19e-3, rel=0.02)
+    # from 10.25 periods the whole periods run from 11 to 60, their middles from 11.5 to 58.5
+    assert envelope_move(t, x, 10.25 * T0) == pytest.approx(47e-3, rel=0.02)
+
+
+def test_envelope_move_keeps_its_sign():
+    t = jittered_grid(60, 80)
+    x = (0.25 - 1e-3 * t / T0) * np.sin(2 * np.pi * F0 * t)
+    assert envelope_move(t, x, periods=20) == pytest.approx(-19e-3, rel=0.02)
+
+
+def test_envelope_move_of_a_steady_sine_is_zero():
+    t = jittered_grid(60, 80)
+    assert abs(envelope_move(t, 0.25 * np.sin(2 * np.pi * F0 * t), periods=20)) < 1e-5
+
+
+def test_envelope_move_needs_periods():
+    t = jittered_grid(60, 80)
+    x = np.sin(2 * np.pi * F0 * t)
+    with pytest.raises(MeasureError, match="at least two periods"):
+        envelope_move(t, x, periods=1)
+    with pytest.raises(MeasureError, match="at least 80 needed"):
+        envelope_move(t, x, periods=80)
+
+
+def test_count_edges_after_start():
+    # a 100 kHz square between 0 and 1.2 V: ten falling edges in 100 us, five after 50 us
+    t = np.arange(0, 100e-6, 10e-9)
+    square = np.where(np.sin(2 * np.pi * 1e5 * t + 0.1) > 0, 1.2, 0.0)
+    assert count_edges(t, square, 0.5, "falling") == 10
+    assert count_edges(t, square, 0.5, "falling", 50e-6) == 5
+    assert count_edges(t, 1.2 - square, 0.5, "rising", 50e-6) == 5
+    assert count_edges(t, np.full_like(t, 1.2), 0.5, "falling") == 0
+
+
+def test_cli_move_fails_past_its_limit(capsys, tmp_path):
+    t = jittered_grid(60, 80)
+    wave = (0.125 + 0.5e-3 * t / T0) * np.sin(2 * np.pi * F0 * t)
+    path = write_wrdata(tmp_path / "m.txt", t, {"v(outp)": 0.8 + wave, "v(outn)": 0.8 - wave})
+    code, figures, _ = run_cli(capsys, "move", path, "--signal", "#1-#2", "--scale", "1k", "--periods", "16",
+                               "--name", "amp_move_mv")
+    assert code == 0 and figures["amp_move_mv"] == pytest.approx(15, rel=0.03)
+    code, figures, _ = run_cli(capsys, "move", path, "--signal", "#1-#2", "--scale", "1k", "--periods", "16",
+                               "--limit", "2.5")
+    assert code == 1 and not figures
+
+
+def test_cli_edges_needs_a_level(capsys, tmp_path):
+    t = np.arange(0, 100e-6, 10e-9)
+    path = write_wrdata(tmp_path / "e.txt", t, {"v(atkb)": np.where(np.sin(2 * np.pi * 1e5 * t + 0.1) > 0, 1.2, 0.0)})
+    code, figures, _ = run_cli(capsys, "edges", path, "--signal", "#1", "--t-start", "50u", "--name", "trips")
+    assert code == 1 and not figures
+    code, figures, _ = run_cli(capsys, "edges", path, "--signal", "#1", "--t-start", "50u", "--level", "0.5",
+                               "--name", "trips")
+    assert code == 0 and figures["trips"] == 5
