@@ -2,7 +2,7 @@ ROOT := $(abspath .)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl test loop model model-deck model-codes model-envelope signoff gds layout rules crossings check clean reset flow logic
+.PHONY: all rtl test loop model model-deck model-codes model-envelope model-window signoff gds layout rules crossings check clean reset flow logic
 
 all: rtl
 
@@ -62,6 +62,9 @@ model-codes: model layout
 
 model-envelope: model layout
 	$(PYTHON) benches/model.py envelope --out build/model --doc doc/model
+
+model-window: model layout
+	$(PYTHON) benches/model.py window --out build/model --doc doc/model
 
 # TESTS
 test: rtl

@@ -19,15 +19,19 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+sys.path.insert(0, str(ROOT / "model"))
+
 from measure import (  # noqa: E402
     MeasureError,
     NotSettled,
     crossings,
+    envelope_at,
     period_amplitudes,
     read_wrdata,
     settle_and_overshoot,
     signal,
 )
+from measure_model import model_defaults  # noqa: E402
 from runner import KIT, BenchError, deck_text, signoff_inputs, simulate, used_fallback  # noqa: E402
 from startup import corner_vdd  # noqa: E402
 
@@ -75,6 +79,25 @@ CODES_STOP = 340e-6
 ENVELOPE_SUPPLIES = (1.08, 1.2, 1.32)
 ENVELOPE_TEMPERATURES = (-40, 27, 105)
 DRAWN = ("ota", "ota_agc", "trim_array")
+
+# START WINDOW AT TT
+WINDOW_POINT = ("tt", "typ", 1.2, 27)
+WINDOW_X = tuple(step / 100 for step in range(16))
+WINDOW_CASES = ("enable", "reenable", "interrupt")
+WINDOW_KICK = 1e-3
+KICK_AFTER = 12e-6
+WINDOW_RECORD = 500e-6           # after the last enable edge
+WINDOW_GRID = 20e-9
+REENABLE_FALL = 148e-6           # after the first edge, as in startup_reenable.sp
+REENABLE_LOW = 100e-6
+INTERRUPT_LEVEL = 50e-3
+INTERRUPT_LOW = 5e-6
+ATTACK_SHARE = 0.15              # g_attack over gm1, the model's default
+GROWTH_CEILING = 30e-3
+SETTLE_LIMIT = 100
+OVERSHOOT_LIMITS = (20, 10)
+WINDOW_FINAL_PERIODS = 20        # as the startup bench
+COMPARATOR_REACH = 5e-3          # pk under rel at which the model's comparator can still end a start
 SCHEMATIC = ("peak_detector", "agc_integrator", "bias", "slicer")
 
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
@@ -262,6 +285,12 @@ def split_cell(v, damping, negative):
     ratio3 = {a: (describing_ratio(v, damping, a) * slope3 - g_out) / gm for a in DF_AMPLITUDES}
     ratio4 = {a: (g_out - describing_ratio(v, negative, a) * slope4) / gm for a in DF_AMPLITUDES}
     return {"gm": gm, "g_out": g_out, "ratio3": ratio3, "ratio4": ratio4}
+
+
+def agc_gm(parameters, current):
+    """Small-signal Gm of one of the model's ota_agc cells at a tail current."""
+    reference = 0.5 * parameters["i_steer"]
+    return parameters["gm_agc"] * (max(current, 0.0) / reference) ** parameters["gm_exponent"]
 
 
 def agc_cell_ratio(amplitude, current, reference, exponent, v_compress):
@@ -457,6 +486,180 @@ def oscillation_figures(t, x, periods=FINAL_PERIODS, t_enable=T_ENABLE):
     except NotSettled as error:
         settle, overshoot, settled = error.bound_cycles, error.overshoot_pct, False
     return {"hz": hz, "amplitude": amplitude, "settle": settle, "overshoot": overshoot, "settled": settled}
+
+
+# START WINDOW
+
+def share_x(parameters, share):
+    """x at a steering share: Gm4 less Gm3 and the losses of both nodes, over gm1."""
+    needed = ("gm1", "gloss1", "gloss2", "gm_agc", "gm_exponent", "i_steer")
+    missing = [key for key in needed if not math.isfinite(parameters.get(key, math.nan))]
+    if missing:
+        raise BenchError(f"x needs a finite {', '.join(missing)}")
+    if not 0 <= share <= 1:
+        raise BenchError(f"steering share {share!r} lies outside 0 to 1")
+    i_steer = parameters["i_steer"]
+    net = 2 * agc_gm(parameters, 0.5 * share * i_steer) - agc_gm(parameters, (1 - share) * i_steer)
+    return (net - parameters["gloss1"] - parameters["gloss2"]) / parameters["gm1"]
+
+
+def start_x(parameters, v_boost):
+    """x that the preset and a boost hold while q is high."""
+    share = 0.5 * (1 + math.tanh((parameters["v_preset"] + v_boost) / parameters["v_steer"]))
+    return share_x(parameters, share)
+
+
+def boost_for_x(parameters, x):
+    """The v_boost that holds a given x, by bisection on the steering share."""
+    low, high = 1e-9, 1 - 1e-9
+    if not math.isfinite(x) or not share_x(parameters, low) < x < share_x(parameters, high):
+        raise BenchError(f"x = {x!r} lies outside what the steering reaches")
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if share_x(parameters, middle) < x:
+            low = middle
+        else:
+            high = middle
+    share = 0.5 * (low + high)
+    return parameters["v_steer"] * math.atanh(2 * share - 1) - parameters["v_preset"]
+
+
+def growth_per_cycle(t, x, start, stop, ceiling=GROWTH_CEILING, fewest=5):
+    """Envelope ratio of one period to the one before, fitted from start until stop or until
+    the envelope first reaches ceiling."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if t.shape != x.shape:
+        raise MeasureError(f"time and signal differ in shape ({t.shape} and {x.shape})")
+    keep = (t >= start) & (t <= stop)
+    _, amplitudes = period_amplitudes(t[keep], x[keep], 0.0)
+    over = np.flatnonzero(amplitudes >= ceiling)
+    end = int(over[0]) if over.size else amplitudes.size
+    if end < fewest:
+        raise MeasureError(f"{end} periods below {1e3 * ceiling:g} mV, {fewest} needed for the growth")
+    if np.any(amplitudes[:end] <= 0):
+        raise MeasureError("a period without amplitude in the growth")
+    slope = np.polyfit(np.arange(end), np.log(amplitudes[:end]), 1)[0]
+    return float(math.exp(slope))
+
+
+def start_release(t, q, pk, edge, rel, expiry):
+    """First fall of the start latch after an enable edge, and what caused it.
+
+    The watchdog acts from its expiry on, within a tenth of a microsecond. A fall from then on
+    with pk still more than COMPARATOR_REACH under rel is the watchdog's, any other the
+    comparator's. Returns (None, "none") when q never falls.
+    """
+    t = np.asarray(t, dtype=float)
+    q = np.asarray(q, dtype=float)
+    pk = np.asarray(pk, dtype=float)
+    if not t.shape == q.shape == pk.shape:
+        raise MeasureError(f"time, q and pk differ in shape ({t.shape}, {q.shape}, {pk.shape})")
+    keep = t >= edge
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"the record ends before the edge at {edge:.9g} s")
+    if q[keep][0] < 0.5:
+        raise MeasureError(f"the start latch is not set at the edge at {edge:.9g} s")
+    falls = crossings(t[keep], q[keep], 0.5, "falling")
+    if falls.size == 0:
+        return None, "none"
+    fall = float(falls[0])
+    level = float(np.interp(fall, t, pk))
+    watchdog = fall >= expiry - 0.1e-6 and level < rel - COMPARATOR_REACH
+    return fall, "watchdog" if watchdog else "comparator"
+
+
+def detector_lag(parameters, amplitude, growth, hz):
+    """Lag of pk behind its settled reading while the envelope grows: n Ut ln(1 + slope / droop)."""
+    if not (amplitude > 0 and growth > 0 and hz > 0):
+        raise BenchError(f"the lag needs a positive amplitude, growth and frequency, not {amplitude!r}, "
+                         f"{growth!r} and {hz!r}")
+    k_couple, n_ut = parameters["k_couple"], parameters["n_ut"]
+    step = 1e-4 * amplitude
+    readings = detector_reading([amplitude - step, amplitude + step], k_couple, n_ut)
+    slope = (readings[1] - readings[0]) / (2 * step) * amplitude * math.log(growth) * hz
+    droop = 2 * parameters["i_unit"] / parameters["c_hold"]
+    return n_ut * math.log1p(max(slope, 0.0) / droop)
+
+
+def window_runs(results, settle_limit, overshoot_limit):
+    """x of every grid point at which every case settles within settle_limit cycles and
+    overshoots less than overshoot_limit percent, and the runs of neighbouring points among them.
+
+    results maps x to a list of (settle_cycles, settled, overshoot_pct) per case, None for a
+    case that could not run, which fails its point.
+    """
+    if not results:
+        raise MeasureError("no sweep points")
+    grid = sorted(results)
+    passing = []
+    for x in grid:
+        cases = results[x]
+        if not cases:
+            raise MeasureError(f"no cases at x = {x:g}")
+        good = True
+        for case in cases:
+            if case is None:
+                good = False
+                continue
+            settle, settled, overshoot = case
+            if not (math.isfinite(settle) and math.isfinite(overshoot)):
+                raise MeasureError(f"a figure at x = {x:g} is not finite")
+            good = good and settled and settle <= settle_limit and overshoot < overshoot_limit
+        if good:
+            passing.append(x)
+    runs = []
+    for x in passing:
+        if runs and grid.index(x) == grid.index(runs[-1][1]) + 1:
+            runs[-1][1] = x
+        else:
+            runs.append([x, x])
+    return passing, [tuple(run) for run in runs]
+
+
+def window_deck(parameters, cores, stop):
+    """One model core per entry of cores: (tag, parameter overrides, enable edges, kick times).
+
+    An edge is (time, level), a level 0 or 1; every core starts with en low.
+    """
+    lines, vectors = [], []
+    for tag, overrides, edges, kicks in cores:
+        level, points = 0.0, ["0 0"]
+        for time, high in edges:
+            points += [f"{time:.9g} {level:g}", f"{time + 20e-9:.9g} {1.2 * high:g}"]
+            level = 1.2 * high
+        steps = ["0 0"]
+        for index, time in enumerate(kicks):
+            steps += [f"{time:.9g} {index * WINDOW_KICK:g}", f"{time + 10e-9:.9g} {(index + 1) * WINDOW_KICK:g}"]
+        lines += [model_card(dict(parameters, **overrides), name=f"osc{tag}"),
+                  f"Ven{tag} en{tag} 0 pwl({' '.join(points)})",
+                  f"Vkick{tag} kick{tag} 0 pwl({' '.join(steps)})",
+                  f"Ncore{tag} en{tag} kick{tag} {code_bits(CODE)} v1_{tag} v2_{tag} pk_{tag} vctl_{tag} q_{tag} "
+                  f"osc{tag}"]
+        vectors += [f"v(v2_{tag})", f"v(pk_{tag})", f"v(q_{tag})"]
+    return f"""Maara-Tone behavioural model, start cases of {len(cores)} core(s)
+.control
+pre_osdi {OSDI}
+.endc
+
+* CODE LEVELS
+Vhi hi 0 1.2
+Vlo lo 0 0
+
+* ONE CORE PER START, EACH WITH ITS OWN ENABLE AND KICKS
+{chr(10).join(lines)}
+
+.options reltol=1e-5 abstol=1e-15 method=gear
+
+.control
+set num_threads=1
+save {" ".join(vectors)}
+tran {WINDOW_GRID:g} {stop:g} 0 5n
+linearize {" ".join(vectors)}
+{wrdata("window.txt", vectors)}
+.endc
+.end
+"""
 
 
 # DECKS
@@ -962,14 +1165,18 @@ MODEL_PARAMETERS = (
 )
 
 
+# Set only where a run needs them, otherwise the source's defaults hold.
+START_PARAMETERS = ("g_attack", "v_attack", "t_watchdog")
+
+
 def model_card(parameters, name="osc"):
     missing = [key for key in MODEL_PARAMETERS if key not in parameters]
     if missing:
         raise BenchError(f"no value for model parameter(s) {', '.join(missing)}")
+    keys = MODEL_PARAMETERS + tuple(key for key in START_PARAMETERS if key in parameters)
     lines = [f".model {name} maaratone_osc v_logic=1.2"]
-    for start in range(0, len(MODEL_PARAMETERS), 6):
-        keys = MODEL_PARAMETERS[start:start + 6]
-        lines.append("+ " + " ".join(f"{key}={parameters[key]:.9g}" for key in keys))
+    for start in range(0, len(keys), 6):
+        lines.append("+ " + " ".join(f"{key}={parameters[key]:.9g}" for key in keys[start:start + 6]))
     return "\n".join(lines)
 
 
@@ -1259,10 +1466,8 @@ class Blocks:
         self.note(f"core: share {first['share']:.3f} and {second['share']:.3f} give damping "
                   f"{damping[0]:.4g} and {damping[1]:.4g} /s; balance at share {balance['share']:.3f}")
 
-        reference = 0.5 * p["i_steer"]
-        cell = lambda current: p["gm_agc"] * (max(current, 0.0) / reference) ** p["gm_exponent"]  # noqa: E731
         i_steer = p["i_steer"]
-        net = cell((1 - balance["share"]) * i_steer) - 2 * cell(0.5 * balance["share"] * i_steer)
+        net = agc_gm(p, (1 - balance["share"]) * i_steer) - 2 * agc_gm(p, 0.5 * balance["share"] * i_steer)
         units64 = code_units(p, CODE)
         p.update(gm1=balance["gm1"], gm2=balance["gm2"], gloss1=balance["g1"], gloss2=balance["g2"] - net,
                  c1_fixed=balance["c1"] - units64 * p["c_unit"], c2_fixed=balance["c2"] - units64 * p["c_unit"])
@@ -1293,6 +1498,9 @@ class Blocks:
         self.trim(p)
         self.core(p)
         self.note("block decks: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in self.seconds.items()))
+
+        # The macro has no fast attack yet, so the model that stands for it has none.
+        p["g_attack"] = 0.0
         return p
 
 
@@ -1566,7 +1774,180 @@ def envelope(args):
     return 0
 
 
-ACTIONS = {"bench": bench, "params": params, "codes": codes, "envelope": envelope}
+def window_stimuli(case, t50=None):
+    """Enable edges, kicks and the last edge of one start case."""
+    first = [(T_ENABLE, 1)]
+    if case == "enable":
+        return first, [T_ENABLE + KICK_AFTER], T_ENABLE
+    if case == "reenable":
+        fall = T_ENABLE + REENABLE_FALL
+    elif case == "interrupt":
+        fall = t50
+    else:
+        raise BenchError(f"no start case {case!r}")
+    edge = fall + (REENABLE_LOW if case == "reenable" else INTERRUPT_LOW)
+    return first + [(fall, 0), (edge, 1)], [T_ENABLE + KICK_AFTER, edge + KICK_AFTER], edge
+
+
+def window_record(folder, osdi, parameters, cores, stop, ngspice):
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(osdi, folder / OSDI)
+    simulate(folder, window_deck(parameters, cores, stop), outputs=["window.txt"], ngspice=ngspice, name="window")
+    return read_wrdata(folder / "window.txt")
+
+
+def window_figures(data, tag, edge, parameters, rel, expiry):
+    """Release, growth, lag, settling and overshoot of one core's start from its last edge."""
+    t = data["time"]
+    v2, pk, q = data[f"v(v2_{tag})"], data[f"v(pk_{tag})"], data[f"v(q_{tag})"]
+    fall, cause = start_release(t, q, pk, edge, rel, expiry)
+    try:
+        settle, overshoot = settle_and_overshoot(t, v2, edge, final_periods=WINDOW_FINAL_PERIODS)
+        settled = True
+    except NotSettled as error:
+        settle, overshoot, settled = error.bound_cycles, error.overshoot_pct, False
+    keep = t >= edge
+    middles, amplitudes = period_amplitudes(t[keep], v2[keep], 0.0)
+    final = float(np.mean(amplitudes[-WINDOW_FINAL_PERIODS:]))
+    hz = WINDOW_FINAL_PERIODS / (middles[-1] - middles[-1 - WINDOW_FINAL_PERIODS])
+    figures = {"edge": edge, "fall": fall, "cause": cause, "settle": settle, "settled": settled, "overshoot": overshoot,
+               "final": final, "hz": hz, "growth": math.nan, "release_pct": math.nan, "lag": math.nan,
+               "lag_formula": math.nan}
+    try:
+        figures["growth"] = growth_per_cycle(t, v2, edge + KICK_AFTER + 2 / hz, t[-1] if fall is None else fall)
+    except MeasureError:
+        pass
+    if cause == "comparator":
+        at_release = envelope_at(t[keep], v2[keep], fall, level=0.0)
+        figures["release_pct"] = 100 * at_release / final
+        figures["lag"] = float(detector_reading([at_release], parameters["k_couple"], parameters["n_ut"])[0]
+                               - np.interp(fall, t, pk))
+
+        # The growth slows as the cells compress, so the lag's formula takes it over the last period.
+        try:
+            growth = at_release / envelope_at(t[keep], v2[keep], fall - 1 / hz, level=0.0)
+            figures["lag_formula"] = detector_lag(parameters, at_release, growth, hz)
+        except (MeasureError, BenchError):
+            pass
+    return figures
+
+
+def first_reaching(t, x, level, after):
+    """Middle of the first period after a time whose amplitude reaches level, None if none does."""
+    keep = t >= after
+    middles, amplitudes = period_amplitudes(t[keep], x[keep], 0.0)
+    reached = np.flatnonzero(amplitudes >= level)
+    return float(middles[reached[0]]) if reached.size else None
+
+
+def window_text(value, settled=True, digits=1):
+    if value is None or not math.isfinite(value):
+        return "none"
+    return f"{value:.{digits}f}" if settled else f">{value:.0f}"
+
+
+def window(args):
+    """Start cases of the model against the x that the preset and boost hold, at tt, with and
+    without the fast attack, into doc/model/."""
+    process, extreme, vdd, temp = WINDOW_POINT
+    name = f"{process}_{vdd:g}V_{temp:g}C"
+    folder = (args.out / "window").resolve()
+    blocks = local_blocks(name, process, extreme, vdd, temp, folder / "blocks", args.ngspice)
+    parameters = blocks.extract()
+    for note in blocks.notes:
+        print(f"model: {note}", file=sys.stderr)
+    osdi = build_osdi(folder)
+
+    # LEVELS AND SWEEP
+    watchdog = model_defaults()["t_watchdog"]
+    rep = parameters["v_amp"] * (1 - parameters["rep_fraction"]) - parameters["n_ut"] * math.log(3.0)
+    rel = rep - parameters["rel_step"]
+    boosts = [boost_for_x(parameters, x) for x in WINDOW_X]
+    attacks = {"off": 0.0, "on": ATTACK_SHARE * parameters["gm1"]}
+    tags = [f"x{index:02d}" for index in range(len(WINDOW_X))]
+    print(f"model: rep {1e3 * rep:.2f} mV, rel {1e3 * rel:.2f} mV above pk at rest, watchdog "
+          f"{1e6 * watchdog:g} us after ready, g_attack {1e6 * attacks['on']:.3f} uS", file=sys.stderr)
+
+    def run(case, attack, times=None):
+        cores, edges = [], {}
+        for index, tag in enumerate(tags):
+            if case == "interrupt" and times[index] is None:
+                continue
+            stimulus, kicks, edge = window_stimuli(case, None if times is None else times[index])
+            overrides = {"v_boost": boosts[index], "g_attack": attacks[attack]}
+            cores.append((tag, overrides, stimulus, kicks))
+            edges[tag] = edge
+        stop = max(edges.values()) + WINDOW_RECORD
+        data = window_record(folder / f"{case}_{attack}", osdi, parameters, cores, stop, args.ngspice)
+        return data, edges
+
+    # The enable record times the interrupt: en falls where the envelope first reaches 50 mV.
+    workers = min(args.jobs, 2)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = {("enable", attack): pool.submit(run, "enable", attack) for attack in attacks}
+        records = {key: job.result() for key, job in jobs.items()}
+    data, _ = records[("enable", "off")]
+    times = [first_reaching(data["time"], data[f"v(v2_{tag})"], INTERRUPT_LEVEL, T_ENABLE + KICK_AFTER)
+             for tag in tags]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = {(case, attack): pool.submit(run, case, attack, times)
+                for case in WINDOW_CASES[1:] for attack in attacks}
+        records.update({key: job.result() for key, job in jobs.items()})
+
+    # FIGURES
+    # A case without figures fails its point of the sweep and says why.
+    figures, missing = {}, {}
+    for (case, attack), (data, edges) in records.items():
+        for index, tag in enumerate(tags):
+            key = (WINDOW_X[index], attack, case)
+            if tag not in edges:
+                missing[key] = f"not run, the envelope never reaches {1e3 * INTERRUPT_LEVEL:g} mV"
+                continue
+            expiry = edges[tag] + parameters["t_ready"] + watchdog
+            try:
+                figures[key] = window_figures(data, tag, edges[tag], parameters, rel, expiry)
+            except MeasureError as error:
+                missing[key] = f"no figures, {error}"
+
+    rows = []
+    for attack in attacks:
+        for index, x in enumerate(WINDOW_X):
+            parts = []
+            for case in WINDOW_CASES:
+                f = figures.get((x, attack, case))
+                if f is None:
+                    reason = missing[(x, attack, case)]
+                    rows.append([f"{100 * x:g}", attack, case, f"{1e3 * boosts[index]:.3f}", "", "", "", reason]
+                                + [""] * 7)
+                    parts.append(f"{case} {reason}")
+                    continue
+                release = "none" if f["fall"] is None else f"{1e6 * (f['fall'] - f['edge']):.2f}"
+                rows.append([f"{100 * x:g}", attack, case, f"{1e3 * boosts[index]:.3f}", f"{f['growth']:.4f}",
+                             f"{math.exp(math.pi * x):.4f}", release, f["cause"], f"{f['release_pct']:.1f}",
+                             f"{1e3 * f['lag']:.2f}", f"{1e3 * f['lag_formula']:.2f}", f"{f['settle']:.1f}",
+                             "yes" if f["settled"] else "no", f"{f['overshoot']:.2f}", f"{1e3 * f['final']:.1f}"])
+                parts.append(f"{case} {f['cause']} {window_text(f['settle'], f['settled'])} cycles "
+                             f"{f['overshoot']:.1f}%")
+            print(f"attack {attack}, x {100 * x:4.1f}%: " + ", ".join(parts))
+
+    for attack in attacks:
+        results = {x: [None if figures.get((x, attack, case)) is None else
+                       (figures[(x, attack, case)]["settle"], figures[(x, attack, case)]["settled"],
+                        figures[(x, attack, case)]["overshoot"]) for case in WINDOW_CASES] for x in WINDOW_X}
+        for limit in OVERSHOOT_LIMITS:
+            _, runs = window_runs(results, SETTLE_LIMIT, limit)
+            found = ", ".join(f"{100 * low:g} to {100 * high:g}%" for low, high in runs) or "empty"
+            print(f"window, attack {attack}, {SETTLE_LIMIT} cycles and under {limit}%: x {found}")
+
+    write_csv(args.doc / "window.csv",
+              ["x_pct", "attack", "case", "v_boost_mv", "growth_per_cycle", "exp_pi_x", "release_us", "ended_by",
+               "release_pct", "lag_mv", "lag_formula_mv", "settle_cycles", "settled", "overshoot_pct", "final_mv"],
+              rows)
+    write_csv(args.doc / "window_params.csv", ["name", name], parameter_table({name: parameter_lines(parameters)}))
+    return 0
+
+
+ACTIONS = {"bench": bench, "params": params, "codes": codes, "envelope": envelope, "window": window}
 
 
 def main(argv=None):
@@ -1574,7 +1955,7 @@ def main(argv=None):
         description="Model parameters from block simulations, and the model against the macro.")
     parser.add_argument("action", nargs="?", default="bench", choices=sorted(ACTIONS),
                         help="bench: the signoff bench (default); params: the parameters and the model at a corner "
-                             "of the kit; codes and envelope: the records of doc/model.rst")
+                             "of the kit; codes, envelope and window: the records of doc/model.rst")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS), help="corner of the params action")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "model", help="run folder outside signoff")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "model", help="folder of the records")

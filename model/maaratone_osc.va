@@ -78,8 +78,9 @@ module maaratone_osc(en, kick, b0, b1, b2, b3, b4, b5, b6, v1, v2, pk, vctl, q);
     parameter real rep_fraction = 0.2544 from [0:1);  // detector op, replica level fitted to rep
     parameter real rel_step = 27.85e-3 from [0:inf);  // detector op, rep less rel
     parameter real t_ready = 10.07e-6 from (0:inf);   // detector from enable, en to rdy
-    // An estimate, not extracted: the timeout that the agc_integrator's comment gives at tt.
-    parameter real t_timeout = 110e-6 from (0:inf);   // start timeout after ready
+    // An estimate, not extracted: three times the slowest release by the comparator in the
+    // model's envelope record over the box (82 us after enable at 1.08 V and 27 C, run E1).
+    parameter real t_watchdog = 250e-6 from (0:inf);  // watchdog after ready, for a start that never reaches rel
 
     // AGC INTEGRATOR
     // pk settles where the integrator's current is zero, v_offset above rep with vctl at the
@@ -97,11 +98,18 @@ module maaratone_osc(en, kick, b0, b1, b2, b3, b4, b5, b6, v1, v2, pk, vctl, q);
     // vctl is referred to the steering centre, where igm3 and igm4 are equal with the boost off.
     parameter real v_steer = 84.69e-3 from (0:inf);   // agc_integrator DC, tanh scale of the share
     parameter real v_preset = -36.53e-3;              // agc_integrator op, preset level of vctl
-    parameter real v_boost = 37.95e-3 from [0:inf);   // agc_integrator DC, shift of the centre while q is high
+    // A negative boost is allowed so that a sweep of the held steering can reach zero net gain.
+    parameter real v_boost = 37.95e-3;                // agc_integrator DC, shift of the centre while q is high
+
+    // FAST ATTACK
+    // A conductance on n2 alone, never charge on the integrator, because pk droops only about
+    // 4 mV/us and a pulse on vz would swing the steering fully to gm3.
+    parameter real v_attack = 10e-3 from (0:inf);     // pk above rep that switches it on
+    parameter real g_attack = 0.15 * gm1 from [0:inf); // an estimate, not a circuit figure yet
 
     real d0, d1, d2, d3, d4, d5, d6, n_units, c1, c2, enabled, rdy, hold;
     real i3, i4, x1, x2, i_gm1, i_gm2, i_gm3, i_gm4, share4;
-    real side, i_follow, rep, rel, fire, drive, i_in;
+    real side, i_follow, rep, rel, fire, drive, i_in, attack;
 
     // One ota_agc cell. Gm goes as the tail current to gm_exponent and the output saturates at
     // a current in proportion to the tail, so the lighter gm4 cells compress first.
@@ -174,10 +182,14 @@ module maaratone_osc(en, kick, b0, b1, b2, b3, b4, b5, b6, v1, v2, pk, vctl, q);
         rep = v_amp * (1 - rep_fraction) - n_ut * ln(3.0);
         rel = rep - rel_step;
 
+        // FAST ATTACK
+        attack = 0.5 * (1 + tanh((V(pk) - rep - v_attack) / 1e-3));
+        I(v2) <+ enabled * attack * g_attack * V(v2);
+
         // START LATCH
-        // q falls once pk passes rel or the timeout runs out. Below 0.5 it pulls itself to zero,
-        // so a later dip of pk under rel cannot set it again.
-        fire = 0.5 * (1 + tanh((V(pk) - rel) / 2e-3)) + 0.5 * (1 + tanh((V(late) - t_timeout * 1e6) / 0.05))
+        // q falls once pk passes rel. The watchdog ends only a start that never gets there.
+        // Below 0.5 q pulls itself to zero, so a later dip of pk under rel cannot set it again.
+        fire = 0.5 * (1 + tanh((V(pk) - rel) / 2e-3)) + 0.5 * (1 + tanh((V(late) - t_watchdog * 1e6) / 0.05))
              + 0.5 * (1 + tanh((0.5 - V(q)) / 0.05));
         I(q) <+ 1e-12 * ddt(V(q)) + (1 - hold) * fire * V(q) * 50e-6;
         I(q) <+ hold * (V(q) - 1) * 1e-3;

@@ -17,7 +17,9 @@ from measure.errors import MeasureError  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
 
 STATE = re.compile(r"^v\(v2_(\d+)\)$", re.IGNORECASE)
-PARAMETER = re.compile(r"^\s*parameter\s+real\s+(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b", re.MULTILINE)
+# A default that is an expression of other parameters (g_attack) is not a number, so it is left out.
+PARAMETER = re.compile(r"^\s*parameter\s+real\s+(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*(?:from\b|;)",
+                       re.MULTILINE)
 MODEL_SOURCE = Path(__file__).resolve().parent / "maaratone_osc.va"
 PAIRS = tuple(itertools.combinations(range(7), 2))
 CORE = ("gm1", "gm2", "c1_fixed", "c2_fixed", "c_unit", *(f"w{bit}" for bit in range(7)),

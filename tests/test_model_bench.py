@@ -356,3 +356,193 @@ def test_bench_fails_outside_signoff(tmp_path):
     assert result.returncode != 0
     assert "SIGNOFF_HEADER is not set" in result.stderr
     assert result.stdout == ""
+
+
+# START WINDOW
+
+def steering_parameters(**changes):
+    """Cells whose Gm follows their current (exponent 1): at share s, Gm3 = 2 (1 - s) gm_agc and Gm4 = 2 s gm_agc."""
+    parameters = dict(gm1=25e-6, gloss1=1e-6, gloss2=3e-6, gm_agc=10e-6, gm_exponent=1.0, i_steer=5e-6,
+                      v_steer=0.1, v_preset=-0.04)
+    parameters.update(changes)
+    return parameters
+
+
+def test_x_of_a_steering_share():
+    # share 0.75: Gm4 = 15 uS, Gm3 = 5 uS, losses 4 uS, so x = 6 / 25
+    assert model.share_x(steering_parameters(), 0.75) == pytest.approx(0.24, rel=1e-9)
+    assert model.share_x(steering_parameters(), 0.25) == pytest.approx(-0.56, rel=1e-9)
+    # tanh(0.5493) = 0.5 gives share 0.75
+    boost = 0.1 * math.atanh(0.5) + 0.04
+    assert model.start_x(steering_parameters(), boost) == pytest.approx(0.24, rel=1e-9)
+    assert model.boost_for_x(steering_parameters(), 0.24) == pytest.approx(boost, rel=1e-6)
+
+
+def test_boost_for_x_at_the_model_defaults():
+    defaults = model.model_defaults()
+    x = model.start_x(defaults, defaults["v_boost"])
+    assert 0.05 < x < 0.12
+    assert model.boost_for_x(defaults, x) == pytest.approx(defaults["v_boost"], rel=1e-6)
+    assert model.boost_for_x(defaults, 0.0) < 0 < model.boost_for_x(defaults, 0.15)
+
+
+@pytest.mark.parametrize("changes, x, message", [
+    ({}, 0.9, "outside what the steering reaches"),
+    ({}, math.nan, "outside what the steering reaches"),
+    ({"gloss2": None}, 0.1, "finite gloss2"),
+    ({"gm1": math.inf}, 0.1, "finite gm1"),
+])
+def test_boost_for_x_fails_beyond_reach_or_without_parameters(changes, x, message):
+    parameters = steering_parameters(**changes)
+    parameters = {key: value for key, value in parameters.items() if value is not None}
+    with pytest.raises(BenchError, match=message):
+        model.boost_for_x(parameters, x)
+
+
+def growing_sine(ratio, hz=490e3, start=1e-3, stop=60e-6, limit=None):
+    t = np.arange(0, stop, 10e-9)
+    envelope = start * ratio ** (hz * t)
+    if limit is not None:
+        envelope = np.minimum(envelope, limit)
+    return t, envelope * np.sin(2 * math.pi * hz * t)
+
+
+@pytest.mark.parametrize("ratio", [1.10, 1.25, 0.95])
+def test_growth_per_cycle(ratio):
+    t, x = growing_sine(ratio)
+    assert model.growth_per_cycle(t, x, 0, t[-1], ceiling=1.0) == pytest.approx(ratio, abs=2e-3)
+
+
+def test_growth_stops_at_the_ceiling():
+    t, x = growing_sine(1.2, stop=100e-6, limit=0.25)
+    assert model.growth_per_cycle(t, x, 0, t[-1]) == pytest.approx(1.2, abs=2e-3)
+
+
+def test_growth_fails_on_short_or_garbled_records():
+    t, x = growing_sine(1.1, stop=6e-6)
+    with pytest.raises(model.MeasureError, match="needed for the growth"):
+        model.growth_per_cycle(t, x, 0, t[-1])
+    with pytest.raises(model.MeasureError, match="differ in shape"):
+        model.growth_per_cycle(t, x[:-1], 0, t[-1])
+
+
+def latch_record(fall, pk_at_fall, rel=0.05):
+    """q set until fall, pk rising through pk_at_fall at the fall at 1 mV/us."""
+    t = np.arange(0, 300e-6, 20e-9)
+    q = np.where(t < fall, 1.0, 0.0)
+    pk = pk_at_fall + 1e3 * (t - fall) * 1e-3
+    return t, q, pk
+
+
+def test_release_by_the_comparator_and_by_the_watchdog():
+    rel, expiry = 0.05, 261e-6
+    t, q, pk = latch_record(100e-6, rel - 2e-3)
+    fall, cause = model.start_release(t, q, pk, 1e-6, rel, expiry)
+    assert fall == pytest.approx(100e-6, abs=20e-9)
+    assert cause == "comparator"
+    t, q, pk = latch_record(261.05e-6, rel - 30e-3)
+    assert model.start_release(t, q, pk, 1e-6, rel, expiry)[1] == "watchdog"
+    # pk at rel when the watchdog runs out: the comparator's
+    t, q, pk = latch_record(261.05e-6, rel - 1e-3)
+    assert model.start_release(t, q, pk, 1e-6, rel, expiry)[1] == "comparator"
+    # far under rel but before the watchdog could act
+    t, q, pk = latch_record(200e-6, rel - 30e-3)
+    assert model.start_release(t, q, pk, 1e-6, rel, expiry)[1] == "comparator"
+
+
+def test_release_none_and_bad_latch():
+    t, q, pk = latch_record(400e-6, 0.0)
+    assert model.start_release(t, q, pk, 1e-6, 0.05, 261e-6) == (None, "none")
+    with pytest.raises(model.MeasureError, match="not set"):
+        model.start_release(t, 1 - q, pk, 1e-6, 0.05, 261e-6)
+    with pytest.raises(model.MeasureError, match="differ in shape"):
+        model.start_release(t, q[:-1], pk, 1e-6, 0.05, 261e-6)
+    with pytest.raises(model.MeasureError, match="ends before"):
+        model.start_release(t, q, pk, 1e-3, 0.05, 261e-6)
+
+
+def bessel_ratio(x, terms=60):
+    """I1(x) / I0(x) from their series."""
+    i0 = sum((x / 2) ** (2 * m) / math.factorial(m) ** 2 for m in range(terms))
+    i1 = sum((x / 2) ** (2 * m + 1) / (math.factorial(m) * math.factorial(m + 1)) for m in range(terms))
+    return i1 / i0
+
+
+def test_detector_lag_known_answer():
+    parameters = dict(k_couple=0.84, n_ut=0.027, i_unit=26e-9, c_hold=12e-12)
+    amplitude, growth, hz = 0.2, 1.2, 490e3
+    # the reading n_ut ln I0(k A / 2 n_ut) rises by k/2 I1/I0 per volt of amplitude
+    slope = 0.42 * bessel_ratio(0.84 * 0.2 / 0.054) * amplitude * math.log(growth) * hz
+    expected = 0.027 * math.log(1 + slope / (2 * 26e-9 / 12e-12))
+    assert model.detector_lag(parameters, amplitude, growth, hz) == pytest.approx(expected, rel=1e-5)
+    assert model.detector_lag(parameters, amplitude, 0.9, hz) == 0
+    with pytest.raises(BenchError, match="positive"):
+        model.detector_lag(parameters, 0.0, growth, hz)
+
+
+def test_window_runs():
+    def case(settle=50.0, settled=True, overshoot=5.0):
+        return (settle, settled, overshoot)
+
+    results = {step / 100: [case(settle=150.0)] for step in range(11)}
+    for step in range(3, 8):
+        results[step / 100] = [case(), case(overshoot=12.0), case()]
+    passing, runs = model.window_runs(results, 100, 20)
+    assert runs == [(0.03, 0.07)]
+    assert model.window_runs(results, 100, 10)[1] == []
+    results[0.05] = [case(), None, case()]
+    assert model.window_runs(results, 100, 20)[1] == [(0.03, 0.04), (0.06, 0.07)]
+    results[0.05] = [case(settled=False)]
+    assert 0.05 not in model.window_runs(results, 100, 20)[0]
+    results[0.05] = [case(overshoot=20.0)]
+    assert 0.05 not in model.window_runs(results, 100, 20)[0]
+
+
+def test_window_runs_fail_on_garbled_figures():
+    with pytest.raises(model.MeasureError, match="not finite"):
+        model.window_runs({0.01: [(math.nan, True, 5.0)]}, 100, 20)
+    with pytest.raises(model.MeasureError, match="no sweep points"):
+        model.window_runs({}, 100, 20)
+    with pytest.raises(model.MeasureError, match="no cases"):
+        model.window_runs({0.01: []}, 100, 20)
+
+
+def test_first_reaching():
+    t, x = growing_sine(1.1, stop=100e-6)
+    # 1 mV to 50 mV at 10% a cycle: ln 50 / ln 1.1 = 41.0 cycles
+    assert model.first_reaching(t, x, 50e-3, 0) == pytest.approx(41.0 / 490e3, abs=1.5 / 490e3)
+    assert model.first_reaching(t, x, 10.0, 0) is None
+
+
+def test_window_stimuli():
+    assert model.window_stimuli("enable") == ([(1e-6, 1)], [pytest.approx(13e-6)], 1e-6)
+    edges, kicks, edge = model.window_stimuli("reenable")
+    assert edges == [(1e-6, 1), (pytest.approx(149e-6), 0), (pytest.approx(249e-6), 1)]
+    assert kicks == pytest.approx([13e-6, 261e-6]) and edge == pytest.approx(249e-6)
+    edges, kicks, edge = model.window_stimuli("interrupt", 60e-6)
+    assert edges[1:] == [(60e-6, 0), (pytest.approx(65e-6), 1)] and kicks[1] == pytest.approx(77e-6)
+    with pytest.raises(BenchError, match="no start case"):
+        model.window_stimuli("ramp")
+
+
+def test_window_deck_gives_each_core_its_own_card_and_enable():
+    parameters = full_parameters()
+    parameters.update({f"w{i}{j}": 0.0 for i, j in model.PAIRS})
+    edges, kicks, _ = model.window_stimuli("reenable")
+    cores = [("x01", {"v_boost": -2e-3, "g_attack": 0.0}, edges, kicks),
+             ("x02", {"v_boost": 5e-3, "g_attack": 4e-6}, edges, kicks)]
+    deck = model.window_deck(parameters, cores, 749e-6)
+    assert deck.splitlines()[0].startswith("Maara-Tone")
+    assert "set num_threads=1" in deck and "linearize" in deck
+    assert deck.count("maaratone_osc v_logic") == 2
+    assert "Venx01 enx01 0 pwl(0 0 1e-06 0 1.02e-06 1.2 0.000149 1.2 0.00014902 0 0.000249 0 0.00024902 1.2)" in deck
+    assert "Vkickx02 kickx02 0 pwl(0 0 1.3e-05 0 1.301e-05 0.001 0.000261 0.001 0.00026101 0.002)" in deck
+    assert "g_attack=4e-06" in deck and "v_boost=-0.002" in deck
+
+
+def test_start_parameters_are_declared_and_carried_only_when_set():
+    source = model.MODEL_SOURCE.read_text()
+    for key in model.START_PARAMETERS:
+        assert f"parameter real {key} =" in source, key
+    assert "g_attack" not in model.model_card(full_parameters())
+    assert " g_attack=0" in model.model_card(dict(full_parameters(), g_attack=0.0))

@@ -122,6 +122,17 @@ def test_defaults_come_from_the_verilog_a(tmp_path):
         measure_model.model_defaults(source)
 
 
+def test_a_default_that_is_an_expression_is_left_out(tmp_path):
+    lines = [f"    parameter real {name} = {1.5 if name.startswith('w') else 2e-6};" for name in measure_model.CORE]
+    lines += ["    parameter real g_attack = 0.15 * gm1 from [0:inf);", "    parameter real t_watchdog = 250e-6 from (0:inf);"]
+    source = tmp_path / "start.va"
+    source.write_text("\n".join(lines) + "\n")
+    values = measure_model.model_defaults(source)
+    assert "g_attack" not in values
+    assert values["t_watchdog"] == 250e-6
+    assert "g_attack" not in measure_model.model_defaults()
+
+
 # BAD INPUT
 
 def test_missing_start_code_fails(tmp_path):
