@@ -1796,10 +1796,18 @@ def window_record(folder, osdi, parameters, cores, stop, ngspice):
     return read_wrdata(folder / "window.txt")
 
 
-def window_figures(data, tag, edge, parameters, rel, expiry):
-    """Release, growth, lag, settling and overshoot of one core's start from its last edge."""
+def detector_levels(parameters):
+    """rep and rel as the model sets them, above pk at rest."""
+    rep = parameters["v_amp"] * (1 - parameters["rep_fraction"]) - parameters["n_ut"] * math.log(3.0)
+    return rep, rep - parameters["rel_step"]
+
+
+def window_figures(data, tag, edge, parameters, expiry):
+    """Release, growth, lag, settling, overshoot and the highest pk over rep of one core's start
+    from its last edge."""
     t = data["time"]
     v2, pk, q = data[f"v(v2_{tag})"], data[f"v(pk_{tag})"], data[f"v(q_{tag})"]
+    rep, rel = detector_levels(parameters)
     fall, cause = start_release(t, q, pk, edge, rel, expiry)
     try:
         settle, overshoot = settle_and_overshoot(t, v2, edge, final_periods=WINDOW_FINAL_PERIODS)
@@ -1812,7 +1820,7 @@ def window_figures(data, tag, edge, parameters, rel, expiry):
     hz = WINDOW_FINAL_PERIODS / (middles[-1] - middles[-1 - WINDOW_FINAL_PERIODS])
     figures = {"edge": edge, "fall": fall, "cause": cause, "settle": settle, "settled": settled, "overshoot": overshoot,
                "final": final, "hz": hz, "growth": math.nan, "release_pct": math.nan, "lag": math.nan,
-               "lag_formula": math.nan}
+               "lag_formula": math.nan, "pk_over_rep": float(np.max(pk[keep])) - rep}
     try:
         figures["growth"] = growth_per_cycle(t, v2, edge + KICK_AFTER + 2 / hz, t[-1] if fall is None else fall)
     except MeasureError:
@@ -1840,10 +1848,8 @@ def first_reaching(t, x, level, after):
     return float(middles[reached[0]]) if reached.size else None
 
 
-def window_text(value, settled=True, digits=1):
-    if value is None or not math.isfinite(value):
-        return "none"
-    return f"{value:.{digits}f}" if settled else f">{value:.0f}"
+def settle_text(settle, settled):
+    return f"{settle:.1f}" if settled else f">{settle:.0f}"
 
 
 def window(args):
@@ -1860,8 +1866,7 @@ def window(args):
 
     # LEVELS AND SWEEP
     watchdog = model_defaults()["t_watchdog"]
-    rep = parameters["v_amp"] * (1 - parameters["rep_fraction"]) - parameters["n_ut"] * math.log(3.0)
-    rel = rep - parameters["rel_step"]
+    rep, rel = detector_levels(parameters)
     boosts = [boost_for_x(parameters, x) for x in WINDOW_X]
     attacks = {"off": 0.0, "on": ATTACK_SHARE * parameters["gm1"]}
     tags = [f"x{index:02d}" for index in range(len(WINDOW_X))]
@@ -1905,7 +1910,7 @@ def window(args):
                 continue
             expiry = edges[tag] + parameters["t_ready"] + watchdog
             try:
-                figures[key] = window_figures(data, tag, edges[tag], parameters, rel, expiry)
+                figures[key] = window_figures(data, tag, edges[tag], parameters, expiry)
             except MeasureError as error:
                 missing[key] = f"no figures, {error}"
 
@@ -1918,16 +1923,17 @@ def window(args):
                 if f is None:
                     reason = missing[(x, attack, case)]
                     rows.append([f"{100 * x:g}", attack, case, f"{1e3 * boosts[index]:.3f}", "", "", "", reason]
-                                + [""] * 7)
+                                + [""] * 8)
                     parts.append(f"{case} {reason}")
                     continue
                 release = "none" if f["fall"] is None else f"{1e6 * (f['fall'] - f['edge']):.2f}"
                 rows.append([f"{100 * x:g}", attack, case, f"{1e3 * boosts[index]:.3f}", f"{f['growth']:.4f}",
                              f"{math.exp(math.pi * x):.4f}", release, f["cause"], f"{f['release_pct']:.1f}",
                              f"{1e3 * f['lag']:.2f}", f"{1e3 * f['lag_formula']:.2f}", f"{f['settle']:.1f}",
-                             "yes" if f["settled"] else "no", f"{f['overshoot']:.2f}", f"{1e3 * f['final']:.1f}"])
-                parts.append(f"{case} {f['cause']} {window_text(f['settle'], f['settled'])} cycles "
-                             f"{f['overshoot']:.1f}%")
+                             "yes" if f["settled"] else "no", f"{f['overshoot']:.2f}", f"{1e3 * f['final']:.1f}",
+                             f"{1e3 * f['pk_over_rep']:.2f}"])
+                parts.append(f"{case} {f['cause']} {settle_text(f['settle'], f['settled'])} cycles "
+                             f"{f['overshoot']:.1f}% pk-rep {1e3 * f['pk_over_rep']:.1f} mV")
             print(f"attack {attack}, x {100 * x:4.1f}%: " + ", ".join(parts))
 
     for attack in attacks:
@@ -1941,7 +1947,8 @@ def window(args):
 
     write_csv(args.doc / "window.csv",
               ["x_pct", "attack", "case", "v_boost_mv", "growth_per_cycle", "exp_pi_x", "release_us", "ended_by",
-               "release_pct", "lag_mv", "lag_formula_mv", "settle_cycles", "settled", "overshoot_pct", "final_mv"],
+               "release_pct", "lag_mv", "lag_formula_mv", "settle_cycles", "settled", "overshoot_pct", "final_mv",
+               "pk_over_rep_mv"],
               rows)
     write_csv(args.doc / "window_params.csv", ["name", name], parameter_table({name: parameter_lines(parameters)}))
     return 0

@@ -480,6 +480,14 @@ def test_detector_lag_known_answer():
         model.detector_lag(parameters, 0.0, growth, hz)
 
 
+def test_detector_levels():
+    parameters = dict(v_amp=0.125, rep_fraction=0.25, n_ut=0.027, rel_step=0.028)
+    # rep = 125 mV * 0.75 less 27 mV * ln 3
+    rep, rel = model.detector_levels(parameters)
+    assert rep == pytest.approx(0.09375 - 0.027 * math.log(3), rel=1e-12)
+    assert rel == pytest.approx(rep - 0.028, rel=1e-12)
+
+
 def test_window_runs():
     def case(settle=50.0, settled=True, overshoot=5.0):
         return (settle, settled, overshoot)
