@@ -44,6 +44,8 @@ The core follows the characteristic equation of the architecture, with C and Gm 
 
 gm3 is one ota_agc cell and gm4 two, sharing i_steer as the steering sets it. Each cell's Gm goes as its tail current to gm_exponent, and it compresses as a tanh whose scale grows with the current. The scale is v_compress wired as gm3 and v_compress4 wired as gm4. The steering share is a tanh of vctl with scale v_steer, shifted by v_boost while q is high. The detector's two followers are exponential in their gate drive (k_couple and n_ut), against two units of discharge (i_unit on c_hold), so pk carries the real ripple and the droop pole. The integrator drives i_int tanh((rep + v_offset - pk) / v_int) less g_int vctl into the zero resistor and the two capacitors of the loop filter. After the release its mirrored half follows with t_mirror, because the input pair's tail is off while q is high and the load mirror starts from zero current. The preset holds vctl and vz at v_preset until the release.
 
+q falls the first time pk reaches rel. A watchdog ends a start that never gets there, t_watchdog after ready. While pk stands more than v_attack (10 mV) above rep, a conductance of up to g_attack is switched smoothly onto n2 (the fast attack). It acts on n2 alone and puts no charge on the integrator, because pk droops only about 4 mV/us and a pulse on the integrator would swing the steering fully to gm3.
+
 The parameters' defaults in the source are the tt extraction of run M1 below. `make model-deck` runs the model at those defaults at codes 0, 32, 64 and 127 and compares each with the lossless frequency of the same parameters, sqrt(gm1 gm2 / (C1 C2)) / 2 pi. The losses and the compression of gm1 and gm2 keep the model 0.39 to 0.42% below it.
 
 Parameters
@@ -96,7 +98,10 @@ We took C and Gm from the assembled core rather than from separate cell benches 
 
 The ready and timeout timers of the detector and the integrator charge a capacitor with 25 nA, and the operating-point benches hold them at the supply, the level they reach once charged. Without that the core's operating point at ss_cold converged only through ngspice's transient fallback, which left rdy low. The coupling switches then put the detector's 2 pF coupling caps on n2, C2 read 1.9 pF high and the model ran 9.2% slow. A bench whose first operating point still needs the fallback now fails. A point of a DC sweep may still need it, because every state of those blocks is then set by their inputs, and the fits judge the sweeps.
 
-One parameter stays an estimate: t_timeout, the start timeout after ready (110 us, the integrator's own comment at tt). It acts only when pk never reaches rel.
+Two parameters are estimates, and the bench extracts neither:
+
+- t_watchdog, 250 us after ready, is about three times the slowest release by the comparator in run E1 (82 us after the enable edge at 1.08 V and 27 C). It acts only when pk never reaches rel, and it replaced the start timeout of 110 us after ready.
+- g_attack defaults to 0.15 gm1 for a circuit that is not drawn yet. The bench writes g_attack = 0 into its model card, because the macro has no fast attack, so the model that is compared with the macro has none either.
 
 The trim array is not additive. A bit's units change with the state of the other bits (the mechanism is not traced): bit 0 adds 1.18 units with every other bit off and 0.69 with every other bit on (tt). Weights per bit alone missed the 128 codes by 56 fF rms and 156 fF at worst. With the pair terms the miss is 2.6 fF rms and 9 fF at worst (a least-squares fit to all 128 codes at tt, outside the bench).
 
@@ -183,10 +188,12 @@ The amplitude agrees within 1.4% at every corner, because pk settles at rep in b
 - Part of that is the tanh form of the gm4 compression, which overstates it at 1 to 2 uA per cell (0.987 against 0.993 at 1 uA and 250 mV, tt). A driven transient of the core at tt, at the steering share 0.37, gave 0.19 uS more conductance on n2 at 254 mV than its AC, where the model gives 0.26 uS. The difference of 0.07 uS is worth about 1.3 mV of vctl, so most of the 4.8 mV is not explained.
 - At ff_hot the macro's vctl hardly moves after the release, so the core's own compression does most of the limiting there. With less of it the model's integrator must do the limiting, and the loop rings.
 
+The fast attack and the watchdog left the bench's figures unchanged. Runs M2 and M3 are `signoff sim signoff/maaratone.toml model --corner tt -j 2` on commit 7dabf41, before both were added, and on commit 6d01863, with both added and g_attack = 0 in the bench's card. Every printed figure other than cpu_s is equal in the two runs (57 figures), and those in the table above agree with run M1's at tt to the digits shown.
+
 Records
 -------
 
-Both records run outside CI, with headers built from the kit as signoff writes them (benches/model.py, `kit_header`) and the cells from build/annotated and spice/. They write small CSV files into doc/model/ for a plot script.
+The records run outside CI, with headers built from the kit as signoff writes them (benches/model.py, `kit_header`) and the cells from build/annotated and spice/. They write small CSV files into doc/model/ for a plot script.
 
 Frequency against code (`make model-codes`)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -251,7 +258,7 @@ Start-up envelope (`make model-envelope`)
 
 The block simulations run at tt process at each of 1.08, 1.2 and 1.32 V and -40, 27 and 105 C, one run folder each under build/model/envelope, and the model runs the bench's stimulus at code 64 with that point's parameters.
 
-Run E1: `make model-envelope` on the working tree of this document, 3.9 minutes with two simulations at a time. Frequency and amplitude are taken over the last 16 periods of 300 us. Settling and overshoot count from the enable edge with the 5% band of the startup bench, and the release is the fall of q.
+Run E1: `make model-envelope` on the working tree of this document, 3.9 minutes with two simulations at a time. It ran with the start timeout of 110 us after ready, which the watchdog has since replaced, so the release at 1.08 V and 105 C below is the timeout's. Frequency and amplitude are taken over the last 16 periods of 300 us. Settling and overshoot count from the enable edge with the 5% band of the startup bench, and the release is the fall of q.
 
 .. list-table::
    :header-rows: 1
@@ -337,10 +344,235 @@ The macro was run once at the worst point, tt at 1.08 V and 105 C, with the benc
 
 Files: doc/model/envelope.csv (frequency, amplitude, settling, overshoot and release time per point), doc/model/envelope_traces.csv (the amplitude of every period against time per point), doc/model/envelope_params.csv (every extracted parameter per point).
 
+Start window (`make model-window`)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block simulations run at tt, 1.2 V and 27 C, as in the envelope record, and the model runs at code 64 with x swept from 0 to 15% of gm1 in steps of 1%. x is the net conductance on n2 while q holds the preset and boost, less the losses of both nodes, as a share of gm1 (x = (Gm4 - Gm3 - gloss1 - gloss2) / gm1, with the cells' small-signal Gm at the held steering). We set x through v_boost. For each x the bench finds the steering share at which the model's own cell law gives that x and shifts the preset by the v_boost that reaches it. v_boost runs from -2.2 mV at x = 0 to 72.5 mV at 15%, and the extracted 37.95 mV holds x = 8.4%.
+
+Every start case runs without the fast attack (g_attack = 0) and with it (g_attack = 0.15 gm1 = 3.95 uS, v_attack = 10 mV), with the watchdog at its default:
+
+- enable: en rises at 1 us, and a 1 mV step on v2 (the kick) follows 12 us later;
+- re-enable: as enable, then en is low from 149 to 249 us, with a second kick at 261 us;
+- en falling during growth: as enable, then en is low for 5 us from the first period in which the enable case's envelope reaches 50 mV, with a second kick 12 us after it rises.
+
+Settling and overshoot count from the last enable edge over the 500 us after it, with the 5% band and the final amplitude of the last 20 periods, as in the startup bench. The model cannot express the supply ramp, because it has no supply input and its parameters hold at one supply, so the supply detector and the supply-dependent start-up of the bias and the ready timer are not in it. The enable after 1 ms is the enable case in the model, which has no bias state. The re-enable and the fall of en during growth come out as copies of the enable case, because en low clamps v1 and v2 and resets q, vctl, vz and both timers, and the hold pulls pk, the only state left, back to its rest level. The three cases agree within 0.1 cycles and 0.13 points of overshoot at every x where they settle, so the model shows nothing of what makes the circuit's cases differ.
+
+The figures at the release come from the enable case without the attack:
+
+- Growth a cycle is fitted to the period amplitudes from the kick to 30 mV. It runs 1.6 to 3.3% below e^(pi x), because C2 is 0.78 pF above C1 and x leaves the capacitances out. At x = 0 the envelope shrinks by 1.6% a cycle.
+- rel lies 27.85 mV under rep, which a settled envelope reaches at 171 mV (68% of the 251 mV that rep stands for).
+- pk lags the settled reading of a growing envelope, by 6.6 mV at x = 3% and 31 mV at 15% at the release. n Ut ln(1 + slope / droop), with the slope of the reading over the last period before the release and the droop 2 i_unit / c_hold = 4.4 mV/us, gives 6.6 and 36.5 mV. It agrees at x = 3% and reads 9 to 42% high from 4% up, more as the growth gets faster. The lag lifts the release from 71% of the final amplitude at x = 3% to 100% at 15%.
+
+Run W1: `make model-window` on commit 6ea3f7b, 1.2 minutes with two simulations at a time. The settling and overshoot columns give the worst of the three cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - x
+     - v_boost (mV)
+     - Growth a cycle (e^(pi x))
+     - Release after the edge (us), ended by
+     - Envelope at release
+     - Lag at release, model and formula (mV)
+     - Settling without attack (cycles)
+     - Overshoot without attack
+     - Settling with attack (cycles)
+     - Overshoot with attack
+   * - 0%
+     - -2.2
+     - 0.984 (1.000)
+     - 260.1, watchdog
+     -
+     -
+     - not settled
+     - 1227 mV peak, then collapses
+     - 202.2
+     - 96.1%
+   * - 1%
+     - 2.5
+     - 1.014 (1.032)
+     - 260.1, watchdog
+     -
+     -
+     - not settled
+     - 797 mV peak, then collapses
+     - 186.9
+     - 68.6%
+   * - 2%
+     - 7.1
+     - 1.045 (1.065)
+     - 260.1, watchdog
+     -
+     -
+     - 176.5
+     - 29.9%
+     - 147.0
+     - 24.6%
+   * - 3%
+     - 11.8
+     - 1.077 (1.099)
+     - 159.2, comparator
+     - 70.8%
+     - 6.5, 6.6
+     - 118.0
+     - 24.7%
+     - 98.0
+     - 22.9%
+   * - 4%
+     - 16.5
+     - 1.109 (1.134)
+     - 117.2, comparator
+     - 75.3%
+     - 9.4, 10.2
+     - 96.3
+     - 20.8%
+     - 65.9
+     - 19.2%
+   * - 5%
+     - 21.3
+     - 1.143 (1.170)
+     - 93.9, comparator
+     - 78.8%
+     - 12.1, 14.7
+     - 83.3
+     - 17.6%
+     - 54.9
+     - 17.6%
+   * - 6%
+     - 26.1
+     - 1.178 (1.207)
+     - 79.4, comparator
+     - 82.4%
+     - 14.9, 17.0
+     - 67.8
+     - 14.8%
+     - 56.5
+     - 14.8%
+   * - 7%
+     - 30.9
+     - 1.215 (1.246)
+     - 69.3, comparator
+     - 85.3%
+     - 17.1, 20.7
+     - 61.7
+     - 12.3%
+     - 60.8
+     - 12.3%
+   * - 8%
+     - 35.8
+     - 1.252 (1.286)
+     - 61.8, comparator
+     - 87.1%
+     - 21.2, 24.0
+     - 57.7
+     - 12.0%
+     - 57.2
+     - 12.0%
+   * - 9%
+     - 40.7
+     - 1.290 (1.327)
+     - 56.1, comparator
+     - 89.5%
+     - 20.3, 26.3
+     - 45.5
+     - 8.4%
+     - 45.5
+     - 8.4%
+   * - 10%
+     - 45.8
+     - 1.330 (1.369)
+     - 51.7, comparator
+     - 92.2%
+     - 25.2, 28.9
+     - 43.0
+     - 7.8%
+     - 43.0
+     - 7.8%
+   * - 11%
+     - 50.9
+     - 1.371 (1.413)
+     - 47.9, comparator
+     - 93.4%
+     - 23.5, 31.3
+     - 30.0
+     - 5.5%
+     - 30.0
+     - 5.5%
+   * - 12%
+     - 56.1
+     - 1.413 (1.458)
+     - 44.9, comparator
+     - 95.9%
+     - 25.6, 34.8
+     - 21.9
+     - 4.8%
+     - 21.9
+     - 4.8%
+   * - 13%
+     - 61.4
+     - 1.457 (1.504)
+     - 42.4, comparator
+     - 93.9%
+     - 27.1, 31.7
+     - 26.6
+     - 5.3%
+     - 26.6
+     - 5.3%
+   * - 14%
+     - 66.9
+     - 1.502 (1.552)
+     - 40.0, comparator
+     - 94.1%
+     - 25.1, 35.8
+     - 34.1
+     - 5.5%
+     - 34.1
+     - 5.5%
+   * - 15%
+     - 72.5
+     - 1.548 (1.602)
+     - 38.5, comparator
+     - 100.2%
+     - 31.0, 36.5
+     - 32.0
+     - 7.0%
+     - 32.0
+     - 7.0%
+
+At x = 0 and 1% without the attack, the watchdog hands an envelope of 0.14 and 5.3 mV to the integrator, which drives it to 1.23 and 0.80 V peak. The oscillation then collapses to under 0.01 mV and grows again at the end of the record.
+
+The window is the range of x in which every case settles within 100 cycles with overshoot under 20% (or 10%):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fast attack
+     - Under 20%
+     - Under 10%
+   * - without
+     - 5 to 15%
+     - 9 to 15%
+   * - with
+     - 4 to 15%
+     - 9 to 15%
+
+The upper end is the end of the sweep, not an edge that was found. What sets the window in the model:
+
+- The lower end is the wind-up after an early release. With slow growth the lag is small, q falls at 71 to 79% of the final amplitude, and the integrator, which starts from the preset next to balance, overshoots by 18 to 25% and rings. At 2% and below the envelope has not reached rel when the watchdog runs out, 260 us after the edge, and the watchdog ends the start.
+- Toward the upper end the lag grows with the slope, so the release comes later and nearer the final amplitude, and from 9% up the overshoot stays between 4.8 and 8.4%. At 15% the release reaches 100% of the final amplitude, so a larger x releases above it.
+- The fast attack acts up to x = 6%. At larger x pk stays below rep + 10 mV (8.6 mV above rep at most at 7%, 3.4 mV at 15%), and the smooth switch moves settling by under 1 cycle. pk lags the overshoot as it lags the growth, and a 17.6% overshoot at x = 5% lifts pk only 12.5 mV above rep. Where it acts, the attack shortens settling (118 to 98 cycles at 3%, 96 to 66 at 4%, 83 to 55 at 5%, 68 to 57 at 6%) but trims the first overshoot by under 2 points, and it moves the low end of the 20% window from 5 to 4%. At x = 0 and 1% it keeps the oscillation alive, with 96 and 69% overshoot. Note that 0.15 gm1 is far below the 55% of gm1 that x reaches with all of i_steer in gm4, so a wound-up integrator can outrun it.
+- The slowest release by the comparator inside the 20% window is 94 us after the edge (x = 5%), and 117 us with the attack (x = 4%). The watchdog runs out 260 us after the edge, 2.8 and 2.2 times those, short of three times.
+
+The model's loop rings longer than the macro's at tt (see Bench): at the extracted x of 8.4% it settles in 44.3 cycles where the macro takes 32.0. Its settling figures near the lower end carry that difference.
+
+Files: doc/model/window.csv (v_boost, growth, release time and what ended it, envelope at release, lag and its formula, settling, overshoot, final amplitude and the highest pk over rep, per x, attack and case), doc/model/window_params.csv (every extracted parameter).
+
 Open items
 ----------
 
 - The start-up of the model does not match the macro at tt and ff_hot (see Bench). A compression form fitted to the gm4 cell near its operating current is the first step. The rest of the difference in the settled steering is not explained.
 - The 0.35% frequency difference at ff_hot that the 5 ns rerun leaves is not explained.
-- t_timeout is an estimate.
+- t_watchdog and g_attack are estimates. The watchdog is short of three times the slowest release by the comparator inside the window found at tt (Start window).
+- The model cannot express the supply ramp, and its re-enable and its fall of en during growth repeat the enable case, so the start window rests on the enable case alone. The circuit's other cases need the transistor benches.
+- At v_attack = 10 mV the fast attack hardly acts on an overshoot of 12% or less, because pk lags the envelope. Its threshold and size are still open.
 - The logic bench reads the model's default core parameters from the Verilog-A source and counts the code with the bit weights only. The defaults are now the tt extraction, and the pair terms (w01 to w56) move the capacitance by up to 3.7 units, which that count leaves out.
