@@ -18,7 +18,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-
 sys.path.insert(0, str(ROOT / "model"))
 
 from measure import (  # noqa: E402
