@@ -26,12 +26,12 @@ Clp outp 0 0.5p
 Cln outn 0 0.5p
 Ikick outp outn pulse(0 58u 30u 5n 5n 10n 1)
 
-.options reltol=1e-3
+.options reltol=5e-4
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(vcm) v(xdut.n1p) v(xdut.n1n) v(xdut.pk) v(xdut.rep) v(xdut.xagc.vctl) v(xdut.xatk.atkb) v(xdut.xagc.q)
-tran 20n 170u
+tran 40n 170u
 set wr_vecnames
 set wr_singlescale
 wrdata amp.txt v(outp) v(outn) v(vcm) v(xdut.n1p) v(xdut.n1n) v(xdut.pk) v(xdut.rep) v(xdut.xagc.vctl) v(xdut.xatk.atkb) v(xdut.xagc.q)

@@ -19,15 +19,17 @@ Cln outn 0 0.5p
 Cosc osc 0 20f
 
 * KICK
-* 12 us after the enable edge, once the bias and the detector's ready timer are up, because a
-* kick into the unbiased core dies.
-Ikick outp outn pulse(0 1u 13u 5n 5n 10n 1)
+* 29 us after the enable edge, after the detector's ready timer at every corner, it sets n2 about
+* 250 mV apart, so the integrator takes over near the settled amplitude.
+Ikick outp outn pulse(0 58u 30u 5n 5n 10n 1)
+
+.options reltol=5e-4
 
 .control
 set num_threads=1
 save v(outp) i(vdd)
-tran 20n 200u
-meas tran idd avg i(vdd) from=150u to=200u
+tran 20n 130u
+meas tran idd avg i(vdd) from=100u to=130u
 let idd_ua = -idd*1e6
 print idd_ua
 .endc

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import MeasureError, frequency, period_amplitudes, read_wrdata, signal  # noqa: E402
+from measure import MeasureError, crossings, frequency, period_amplitudes, read_wrdata, signal  # noqa: E402
 from runner import BenchError, deck_text as runner_deck_text, signoff_inputs, simulate  # noqa: E402
 
 # TRIM SEARCH
@@ -27,13 +27,14 @@ REFERENCE = (1.2, 27)
 BOX = [(1.08, -40), (1.08, 105), (1.32, -40), (1.32, 105)]
 
 # SIMULATION AND MEASUREMENT
-STOP = 200e-6
-SETTLED = 150e-6
-FIT_STOP = 100e-6
+STOP = 130e-6
+SETTLED = 90e-6
+FIT_STOP = 80e-6
 FIT_SETTLED = 50e-6
-MIN_PERIODS = 20
+MIN_PERIODS = 16
 MIN_FIT_PERIODS = 12
 SETTLE_BAND = 0.03
+FREQUENCY_MOVE = 0.004  # a tenth of the drift row's 4%
 MIN_AMPLITUDE = 0.05
 MIN_FIT_AMPLITUDE = 1e-3
 NO_OSCILLATION_PCT = -100.0
@@ -56,11 +57,12 @@ Xdut outp outn vcm vamp en {bits} osc vdd 0 maaratone
 Cosc osc 0 20f
 
 * LOAD AND KICK
-* The kick lands 12 us after the enable edge, once the core is biased, because a kick into the
-* unbiased core dies.
+* The kick lands 29 us after the enable edge, after the detector's ready timer at every point of
+* the box, and sets n2 about 250 mV apart, so the integrator takes over near the settled
+* amplitude and no point waits for growth from 1 mV.
 Clp outp 0 0.5p
 Cln outn 0 0.5p
-Ikick outp outn pulse(0 1u 13u 5n 5n 10n 1)
+Ikick outp outn pulse(0 58u 30u 5n 5n 10n 1)
 
 .control
 set num_threads=1
@@ -193,7 +195,9 @@ def measure_frequency(path, settled=True):
     oscillate, since it only places the code and the chosen code is simulated
     again. In a settled record the mean amplitudes of the two halves of the
     window should agree within SETTLE_BAND. A record that does not is still
-    measured, and its trend is the third value returned.
+    measured, and its trend is the third value returned. The frequencies of the two
+    halves must agree within FREQUENCY_MOVE, otherwise the settled record gives no
+    figure; their relative difference is the fourth value returned.
     """
     stop, start, periods = (STOP, SETTLED, MIN_PERIODS) if settled else (FIT_STOP, FIT_SETTLED, MIN_FIT_PERIODS)
     data = read_wrdata(path)
@@ -214,7 +218,16 @@ def measure_frequency(path, settled=True):
         raise DriftError(f"{path}: {amplitudes.size} periods after {start:g} s, {periods} needed")
     half = amplitudes.size // 2
     trend = float(np.mean(amplitudes[half:]) / np.mean(amplitudes[:half]) - 1)
-    return frequency(t, x, start, periods), mean, trend
+    hz = frequency(t, x, start, periods)
+    edges = crossings(t[keep], x[keep], float(np.mean(x[keep])), "rising")
+    middle = edges.size // 2
+    first = middle / (edges[middle] - edges[0])
+    second = (edges.size - 1 - middle) / (edges[-1] - edges[middle])
+    move = float(second / first - 1)
+    if settled and abs(move) > FREQUENCY_MOVE:
+        raise DriftError(f"{path}: the frequency moves {100 * move:+.3f}% over the window, more than "
+                         f"{100 * FREQUENCY_MOVE:g}%")
+    return hz, mean, trend, move
 
 
 class Simulator:
@@ -237,15 +250,15 @@ class Simulator:
             raise DriftError(f"{name}: {error}") from None
         seconds = time.monotonic() - start
         try:
-            hz, amplitude, trend = measure_frequency(folder / WAVEFORM, settled)
+            hz, amplitude, trend, move = measure_frequency(folder / WAVEFORM, settled)
         except NoOscillation as error:
             print(f"{name}: {error}, {seconds:.0f} s", file=sys.stderr)
             return None
         except MeasureError as error:
             raise DriftError(f"{name}: {error}") from None
-        note = ""
+        note = f", envelope {100 * trend:+.2f}% and frequency {100 * move:+.3f}% over the window"
         if settled and abs(trend) > SETTLE_BAND:
-            note = f", amplitude not settled (moves {100 * trend:+.1f}%)"
+            note += ", amplitude not settled"
         print(f"{name}: {hz / 1e3:.4f} kHz, {1e3 * amplitude:.1f} mV{note}, {seconds:.0f} s", file=sys.stderr)
         return hz
 

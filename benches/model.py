@@ -97,7 +97,7 @@ SETTLE_LIMIT = 100
 OVERSHOOT_LIMITS = (20, 10)
 WINDOW_FINAL_PERIODS = 20        # as the startup bench
 COMPARATOR_REACH = 5e-3          # pk under rel at which the model's comparator can still end a start
-SCHEMATIC = ("peak_detector", "agc_integrator", "bias", "slicer")
+SCHEMATIC = ("peak_detector", "agc_integrator", "bias", "slicer", "attack")
 
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
@@ -1497,9 +1497,6 @@ class Blocks:
         self.trim(p)
         self.core(p)
         self.note("block decks: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in self.seconds.items()))
-
-        # The macro has no fast attack yet, so the model that stands for it has none.
-        p["g_attack"] = 0.0
         return p
 
 

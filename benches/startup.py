@@ -39,10 +39,10 @@ DECKS = (
 
 # case, deck name, time from which settling is counted (s), end of its window (s) or None
 CASES = (
-    ("enable", "enable_reenable", 2e-6, 215e-6),
+    ("enable", "enable_reenable", 2e-6, 162e-6),
     ("ramp", "ramp", 95e-6, None),
-    ("reenable", "enable_reenable", 315e-6, None),
-    ("interrupt", "interrupt", 50e-6, None),
+    ("reenable", "enable_reenable", 262e-6, None),
+    ("interrupt", "interrupt", 37e-6, None),
     ("cold", "cold", 1e-3, None),
 )
 

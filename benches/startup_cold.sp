@@ -32,7 +32,7 @@ Ctick tick 0 1p
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.xagc.q) v(xdut.xagc.late)
-tran 20n 1.258m 0 2u
+tran 20n 1.16m 0 2u
 set wr_vecnames
 set wr_singlescale
 wrdata startup.txt v(outp) v(outn) v(xdut.xagc.q) v(xdut.xagc.late)

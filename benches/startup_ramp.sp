@@ -28,7 +28,7 @@ Ikick107 outp outn pulse(0 1u 107u 5n 5n 10n 1)
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.xagc.q) v(xdut.xagc.late)
-tran 20n 355u
+tran 20n 255u
 set wr_vecnames
 set wr_singlescale
 wrdata startup.txt v(outp) v(outn) v(xdut.xagc.q) v(xdut.xagc.late)

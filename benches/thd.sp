@@ -26,15 +26,17 @@ Cn0 n0 0 0.5p
 Cosc0 osc0 0 20f
 
 * KICKS
-* 12 us after the enable edge, once the bias and the detector's ready timer are up, because a
-* kick into the unbiased core dies.
-Ikick64 p64 n64 pulse(0 1u 13u 5n 5n 10n 1)
-Ikick0 p0 n0 pulse(0 1u 13u 5n 5n 10n 1)
+* 29 us after the enable edge, after the detector's ready timer at every corner, each sets its
+* macro about 250 mV apart, so the integrator takes over near the settled amplitude.
+Ikick64 p64 n64 pulse(0 58u 30u 5n 5n 10n 1)
+Ikick0 p0 n0 pulse(0 58u 30u 5n 5n 10n 1)
+
+.options reltol=5e-4
 
 .control
 set num_threads=1
 save v(p64) v(n64) v(p0) v(n0)
-tran 20n 190u
+tran 20n 170u
 set wr_vecnames
 set wr_singlescale
 wrdata thd.txt v(p64) v(n64) v(p0) v(n0)

@@ -119,10 +119,11 @@ XMtip late tmo vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68
 XMtin late tmo vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * START BOOST
-* 1.5 uA more in gm4's follower while q is high shifts the steering toward gm4. That puts the
-* start conductance x between 5.9% of Gm1 (ff, 1.08 V, 105 C) and 20.4% (ss, 1.32 V, -40 C)
-* over the box, inside the 4 to 22% where the model starts every case within 100 cycles and
-* under 20%. The shift goes at once when q falls.
-XMbs boostx ibias vss vss sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=13.68u pd=13.68u
+* 875 nA more in gm4's follower while q is high shifts the steering toward gm4. The start
+* conductance x is then 9.6 to 10.7% of Gm1 at the three corners, where the model's window
+* (4 to 20%) puts both overshoot and settling well inside their limits. Over the box it runs from
+* 1.0% (ff, 1.08 V, 105 C) to 14.5% (ss, 1.32 V, -40 C); 1.5 uA lifted the low end to 5.9% but
+* overshot 22.7% at tt. The shift goes at once when q falls.
+XMbs boostx ibias vss vss sg13_lv_nmos w=3.5u l=4u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
 XMbsw g4 q boostx vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends agc_integrator

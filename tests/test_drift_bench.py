@@ -214,22 +214,43 @@ def test_missing_header_exits_non_zero(signoff_env, monkeypatch, capsys):
 
 
 def test_unsettled_amplitude_gives_its_trend(tmp_path):
-    # The envelope grows linearly. The 24 whole periods from 150 us split into halves centred
-    # on 162 and 186 us, which differ by 8.4%.
-    t = np.arange(0, 200e-6 + 1e-9, 20e-9)
+    # The envelope grows linearly. The whole periods from SETTLED to STOP split into two halves
+    # whose centres lie a quarter of the window from each end.
+    t = np.arange(0, drift.STOP + 1e-9, 20e-9)
     x = (0.05 + 0.1 * t / 250e-6) * np.sin(2 * np.pi * 500e3 * t)
     path = tmp_path / "osc.txt"
     np.savetxt(path, np.column_stack([t, 0.8 + x, 0.8 - x]), header="time v(outp) v(outn)", comments="")
-    hz, amplitude, trend = drift.measure_frequency(path)
-    first = 0.05 + 0.1 * 162e-6 / 250e-6
-    second = 0.05 + 0.1 * 186e-6 / 250e-6
-    assert trend == pytest.approx(second / first - 1, abs=0.002)
+    hz, amplitude, trend, move = drift.measure_frequency(path)
+    span = drift.STOP - drift.SETTLED
+    first = 0.05 + 0.1 * (drift.SETTLED + span / 4) / 250e-6
+    second = 0.05 + 0.1 * (drift.SETTLED + 3 * span / 4) / 250e-6
+    assert trend == pytest.approx(second / first - 1, abs=0.01)
+    assert move == pytest.approx(0, abs=1e-4)
     assert trend > drift.SETTLE_BAND
     assert hz == pytest.approx(500e3, rel=1e-4)
 
 
+def test_frequency_moving_in_the_window_fails(tmp_path):
+    # 500 kHz in the first half of the window and 0.6% more in the second, in either order
+    middle = (drift.SETTLED + drift.STOP) / 2
+    t = np.arange(0, drift.STOP + 1e-9, 5e-9)
+    for low, high in ((500e3, 503e3), (503e3, 500e3)):
+        phase = 2 * np.pi * np.where(t < middle, low * t, low * middle + high * (t - middle))
+        x = 0.125 * np.sin(phase)
+        path = tmp_path / "osc.txt"
+        np.savetxt(path, np.column_stack([t, 0.8 + x, 0.8 - x]), header="time v(outp) v(outn)", comments="")
+        with pytest.raises(drift.DriftError, match="frequency moves"):
+            drift.measure_frequency(path)
+    # 0.2% is within the tenth of the drift row's tolerance
+    phase = 2 * np.pi * np.where(t < middle, 500e3 * t, 500e3 * middle + 501e3 * (t - middle))
+    x = 0.125 * np.sin(phase)
+    np.savetxt(path, np.column_stack([t, 0.8 + x, 0.8 - x]), header="time v(outp) v(outn)", comments="")
+    *_, move = drift.measure_frequency(path)
+    assert move == pytest.approx(0.002, abs=5e-4)
+
+
 def test_short_record_fails(tmp_path):
-    t = np.arange(0, 180e-6, 20e-9)
+    t = np.arange(0, 0.9 * drift.STOP, 20e-9)
     x = 0.125 * np.sin(2 * np.pi * 500e3 * t)
     path = tmp_path / "osc.txt"
     np.savetxt(path, np.column_stack([t, 0.8 + x, 0.8 - x]), header="time v(outp) v(outn)", comments="")
@@ -242,7 +263,7 @@ def test_growing_fit_point_still_gives_its_frequency(tmp_path):
     x = 0.002 * np.exp(t / 200e-6) * np.sin(2 * np.pi * 383.4e3 * t)
     path = tmp_path / "osc.txt"
     np.savetxt(path, np.column_stack([t, 0.8 + x, 0.8 - x]), header="time v(outp) v(outn)", comments="")
-    hz, _, _ = drift.measure_frequency(path, settled=False)
+    hz, _, _, _ = drift.measure_frequency(path, settled=False)
     assert hz == pytest.approx(383.4e3, rel=1e-4)
     with pytest.raises(drift.NoOscillation, match="no oscillation"):
         drift.measure_frequency(path)
@@ -253,8 +274,9 @@ def test_settled_sine_gives_its_frequency(tmp_path):
     x = 0.125 * np.sin(2 * np.pi * 437.2e3 * t)
     path = tmp_path / "osc.txt"
     np.savetxt(path, np.column_stack([t, 0.8 + x, 0.8 - x]), header="time v(outp) v(outn)", comments="")
-    hz, amplitude, trend = drift.measure_frequency(path)
+    hz, amplitude, trend, move = drift.measure_frequency(path)
     assert hz == pytest.approx(437.2e3, rel=1e-5)
+    assert move == pytest.approx(0, abs=1e-5)
     assert trend == pytest.approx(0, abs=1e-3)
     assert amplitude == pytest.approx(0.25, rel=1e-3)
 
