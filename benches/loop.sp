@@ -48,6 +48,9 @@ Bdone donen 0 V=v(donev)/{vdd}
 Rdly donen dly 3.2meg
 Cdly dly 0 10p
 
+* A looser tolerance than 2e-4 moved the trimmed code by one at tt.
+.options reltol=2e-4
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(donev) v(failv) v(codev) v(dly)
