@@ -131,3 +131,36 @@ Figures of run X3. amp is the macro at code 64 with the three drawn cells back-a
 The amplitude holds at every crossing, and the detector's temperature residual, missed at the cold crossings in run X1, is met. The misses are the review figures of the common mode, the losses and the headroom at 1.08 V and 105 C. They stand in signoff/pending where the same figure misses at a locked corner, and here otherwise.
 
 The start-up at the crossings is not a bench of `make crossings`. Short decks of the enable case (doc/failures.rst) gave 86 cycles and 27% overshoot at ff, 1.08 V and 105 C, where the start timeout ends the start, and 25 cycles and 21% at ss, 1.32 V and -40 C.
+
+Start conductance and start cases over the box
+----------------------------------------------
+
+`make crossings` also runs the start conductance x (benches/start_x.sp) at tt, ss and ff with their passives (corners tt_box, ss_box and ff_box) at 1.08 and 1.32 V and -40 and 105 C, and the enable and ramp start cases where x is lowest (tt and ff at 1.08 V and 105 C) and highest (ss at 1.32 V and -40 C). x must lie inside the model's start window, 4% up to 15% of Gm1 (start_window row, doc/model.rst, run W1).
+
+Run X4: `signoff sim crossings/maaratone_crossings.toml start_x --corner tt_box,ss_box,ff_box --at vdd=1.08,1.32 --at temp=-40,105` on the working tree of the 875 nA boost.
+
+.. list-table::
+   :header-rows: 1
+
+   * - x (% of Gm1)
+     - 1.08 V, -40 C
+     - 1.08 V, 105 C
+     - 1.32 V, -40 C
+     - 1.32 V, 105 C
+   * - tt
+     - 9.4
+     - 2.7
+     - 14.1
+     - 10.3
+   * - ss, wcs passives
+     - 10.2
+     - 4.1
+     - 14.5
+     - 10.9
+   * - ff, bcs passives
+     - 8.4
+     - 1.0
+     - 13.6
+     - 9.6
+
+x lies inside the window at ten of the twelve points and below it at 1.08 V and 105 C at tt (2.7%) and ff (1.0%). There the PMOS loads of the ota and ota_agc cells leave saturation and the losses rise by about 8 points of Gm1 (doc/failures.rst, start conductance over the box). Both stand in signoff/pending (startup-box).

@@ -259,3 +259,49 @@ Findings met in the model and logic work
      - model bench (model_startup_cycles beside circuit_startup_cycles)
      - Open: 44.3 against 32.0 cycles at tt, 52.1 against 29.9 at ff_hot, equal at ss_cold (run M1). Open item model-envelope.
 
+
+Findings of the drawn core and the third revision
+-------------------------------------------------
+
+Runs named here: run P is `signoff run signoff/maaratone.toml` of the working tree of commit COMMIT_P, run Q is CI (`.ci/run`) on a clean clone of the commit that closes the third revision's start, run X4 is the start conductance over the box in doc/crossings.rst, and runs W1 and Y are the model's start window (doc/model.rst) and the tolerance comparisons (README, section Bench times).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 14 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Bench or test
+     - Result and run
+   * - T1
+     - The start depends on a timer and on typical losses: the supply ramp at ff_hot overshot 25.2%, and the losses run from 17 to 46% of Gm1 over the box.
+     - blocker
+     - The timeout became a watchdog at three times the slowest release or more, so the comparator alone ends a normal start. The boost was set from the model's start window (x from 4% up to 15%) to an x of 9.6 to 10.7% at the three corners. A fast attack (a switched 15% damping on n2 while pk stands above att) bounds what is left.
+     - benches/start_x.sp (start_window row, and make crossings at the box), startup bench (startup_overshoot, startup_settle and startup_watchdog rows), make model-window
+     - RESULT_T1
+   * - T3
+     - The macro drew 8.9 to 15.8 uA with en low, through the preset diode and the integrator into the clear switches.
+     - minor
+     - RESULT_T3_FIX
+     - benches/idle.sp (idle_current row)
+     - RESULT_T3
+   * - T4
+     - CI took 335 CPU-minutes on a clean clone, more than a 2-core machine gives in 120 minutes.
+     - major
+     - The tolerance per bench (runs Y), spans cut to what settling needs (amp, thd, current and drift kicked to the amplitude after ready, start windows of 160 us), the re-enable case in the enable case's deck, and the r7_trim_leak bench given a row.
+     - .ci/run under a timer of user and system time, README section Bench times
+     - RESULT_T4
+   * - S3
+     - A fast attack that dumps charge on the integrator swings the steering fully to gm3 and kills the oscillation.
+     - major
+     - The attack is a resistor across n2, switched by its own comparator, and never touches the integrator. It is 15% of Gm1, so it turns the envelope but cannot stop it.
+     - startup bench, attack_trips row on the amp bench with 8 samples at each corner
+     - RESULT_S3
+   * - S4
+     - The plan's CPU table did not close: 224 core-minutes planned against 335 measured.
+     - major
+     - A measured table of each bench's CPU time in the README, and the whole run measured as user and system time. The unit-switch array and the second range are not built yet, so their share is not in it.
+     - as T4
+     - RESULT_S4

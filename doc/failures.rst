@@ -245,3 +245,46 @@ Logic bench parts placed with bit weights alone
 - Seen: once the model carried the trim array's pair terms, a part placed with the bit weights alone could land up to 3.7 codes from its aim, outside the seven codes that the bench runs to find the right code.
 - Cause: the array is not additive (doc/model.rst, Parameters), and the logic bench counted units with the bit weights only.
 - Fix: the bench counts units with the pair terms and interpolates between whole codes.
+
+Third revision of the start
+---------------------------
+
+The entries below were met while the start was rebuilt without a timer deciding it. Unless a bench is named, the figures come from short ngspice decks of the whole macro at code 64 with the drawn cells back-annotated, run outside the project, and those decks are not kept.
+
+Start decided by its timeout
+----------------------------
+
+- Seen: the supply-ramp case overshot 25.2% at ff_hot (run G), and tt at 1.08 V and 105 C overshot 24.2%. The 110 us start timeout (55 us at ff_hot) ended the start before the envelope had grown, and the integrator wound up from a small envelope.
+- Cause: the timeout's current follows the bias, and where the losses are high the preset and boost gave almost no growth, so the timeout rather than the release comparator ended the start.
+- Fix: the timeout became a watchdog at 5 nA, which ends a start about 540 us after ready at tt, 300 us at ff and 105 C and 1.3 ms at ss and -40 C, three times the slowest normal release or more. The startup bench prints, for each case, whether the comparator ended the start (startup_watchdog row).
+
+Start conductance over the operating box
+----------------------------------------
+
+- Seen: with the start latch held, the net negative conductance on n2 (x, benches/start_x.sp) ran from -1.2% of Gm1 at ff, 1.08 V and 105 C to 11.8% at ss, 1.32 V and -40 C with the 625 nA boost. Below about 4% the model's start ends on the watchdog or winds up (doc/model.rst, run W1).
+- Cause: the losses on n1 and n2 rise steeply where the PMOS loads lose headroom (1.08 V and 105 C) and fall at 1.32 V and -40 C, so a fixed preset and boost give an x that moves by about 13 points of Gm1 over the box.
+- Attempt 1: the 625 nA boost of the second revision. x was 7.2 to 8.3% at the three corners and -1.2 to 11.8% over the box (start_x at tt, ss_cold and ff_hot with `--at vdd=1.08,1.32 --at temp=-40,105`).
+- Attempt 2: a 1.5 uA boost, which moves the whole range to 5.9 to 20.4%, above the low end of the model's window (4%, run W1, whose sweep stops at 15%). At the three corners the startup bench then overshot 22.7% (tt, enable) and 21.5% (ss_cold, ramp), because at 60% growth a cycle the detector lags the envelope and the start is released at 104 to 114% of the final amplitude. Taken back.
+- Attempt 3: an 875 nA boost, x 9.6 to 10.7% at the three corners. Every case passes at the three corners, with at most 12.2% overshoot and 40 cycles, each released by the comparator. Over the box x runs from 1.0% (ff, 1.08 V, 105 C) and 2.7% (tt, 1.08 V, 105 C) to 14.5% (run X4, doc/crossings.rst), so those two points stay below the window.
+- Fix: none yet for the box. The spread is the losses' own; it needs the losses flattened (the loads kept in saturation at 1.08 V and 105 C, which is also the open headroom row) or a boost that tracks them through a replica of the output stage. The 875 nA boost stays, and the box points are on the open list (startup-box).
+
+Fast attack against a wound-up integrator
+-----------------------------------------
+
+- Seen: with the start latch released by a simulation artefact at the ready edge (below), the integrator wound up for 20 us before the amp bench's kick, the envelope reached 365 mV, and the fast attack switched on and off 13 times over 80 us while the integrator came back (amp bench at tt, reltol 1e-3).
+- Cause: the attack's damping (15% of Gm1) is bounded on purpose, below the 55% of Gm1 that the steering can reach, so it cannot hold a wound-up integrator. It turns the envelope within a cycle and lets go once pk has drooped below att.
+- Fix: none needed in the design. The release comes only from the comparator, and the watchdog ends no start at the three corners, so no normal start winds up. The envelope came back within 100 us, and the attack never stopped the oscillation. The benches run at a tolerance that does not release the latch at the ready edge.
+
+Start latch released at the ready edge at reltol 1e-3
+-----------------------------------------------------
+
+- Seen: at reltol 1e-3 the start latch fell at the rising edge of rdy in the amp deck at tt and ff_hot, with release low and the comparator's output high. At 5e-4, 3e-4 and 1e-4 the same deck released only when pk reached rel.
+- Cause: the solver took a step across the fast edge of hold large enough to land the cross-coupled NOR latch in its other state. A capacitor of about 24 fF on q and qb did not change it.
+- Fix: amp, thd, current and drift run at reltol 5e-4, the loop at 2e-4 and the startup bench at 1e-4 (README, section Bench times).
+
+Fast attack threshold against the envelope
+------------------------------------------
+
+- Seen: at 10% overshoot of the envelope, pk stood only 4 to 6 mV above rep (tt, enable case).
+- Cause: pk follows the peak through the coupling divider and the followers' burst conduction, and rises about half as fast as the envelope's peak.
+- Fix: none. The threshold stays at about 10 mV above rep (att, 8 to 10 mV over the corners), clear of pk's settled ripple and offsets, so the attack acts near 20% overshoot and bounds wind-up; the preset, the boost and the release comparator keep a normal start under 13%.

@@ -27,7 +27,7 @@ XCr vctl vss cap_cmim w=36.5u l=36.5u
 XMpn vpre ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpp vpre vpre vdd vdd sg13_lv_pmos w=16u l=10u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMsn vset ibias vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMsp vset vset vdd vdd sg13_lv_pmos w=16u l=10u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMsp vset vset vsets vdd sg13_lv_pmos w=16u l=10u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMsw1 vctl qb vset vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMsw2 vz qb vset vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * vset can only sink 500 nA, so the filter is emptied while en is low and the diode lifts it
@@ -76,6 +76,14 @@ XMpdb coutb en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XMpdv vpre en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; about 0.2 nA off at ff_hot
 XMpdp cpd en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpdd cd1 en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The preset switches stay on while en is low and join vset to the cleared filter, so the vset
+* diode is opened at its source and vset is grounded. Before, it drew 4 uA at tt.
+XMpds vsets enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; at vdd for full drive, it drops 0.1 to 0.3 mV
+XMpdg vset enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* d1 is lifted so that the loads stay off. tx is grounded, because with d1 lifted and tx free
+* the operating point at ss_cold needed the transient fallback.
+XMpdl d1 en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpdx tx enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * START LATCH
 * q high holds the preset and the boost. hold sets it while en is low and until the detector is
@@ -120,8 +128,8 @@ XMtin late tmo vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68
 
 * START BOOST
 * 875 nA more in gm4's follower while q is high shifts the steering toward gm4. The start
-* conductance x is then 9.6 to 10.7% of Gm1 at the three corners, where the model's window
-* (4 to 20%) puts both overshoot and settling well inside their limits. Over the box it runs from
+* conductance x is then 9.6 to 10.7% of Gm1 at the three corners, inside the model's window
+* (4% up to 15%, where its sweep stops) with both overshoot and settling well inside their limits. Over the box it runs from
 * 1.0% (ff, 1.08 V, 105 C) to 14.5% (ss, 1.32 V, -40 C); 1.5 uA lifted the low end to 5.9% but
 * overshot 22.7% at tt. The shift goes at once when q falls.
 XMbs boostx ibias vss vss sg13_lv_nmos w=3.5u l=4u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u

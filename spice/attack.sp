@@ -14,15 +14,20 @@ XCatt att vss cap_cmim w=36.5u l=36.5u
 
 * COMPARATOR
 * NMOS pair on pk and att, 20 um2 each for about 1 mV of offset, 500 nA tail from the
-* detector's 10u/10u diode
+* detector's 10u/10u diode. The load diode sits on the att side, which carries the tail while
+* the amplitude is settled, so every node of the comparator is held by a conducting device then;
+* with the diode on the pk side its gate sat at almost zero current and a settled run stopped on
+* a time step too small.
 XMct cts ibias vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMc1 cd1 pk cts vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMc2 cout att cts vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMcl1 cd1 cd1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMcl2 cout cd1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* atkb falls once pk is a few mV above att
-XMg2p atkb cout vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMg2n atkb ibias vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMc1 cout pk cts vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMc2 cd2 att cts vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMcl2 cd2 cd2 vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMcl1 cout cd2 vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* atk rises once pk is a few mV above att, and atkb closes the switch
+XMg2p atk cout vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMg2n atk ibias vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMip atkb atk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMin atkb atk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * DAMPING
 * 2 x 267k across n2 is 15% of Gm1 per side, more than any start conductance, so the envelope
@@ -33,9 +38,11 @@ XRdn n2n dmn vss rhigh w=0.5u l=83u b=0
 XMsw dmp atkb dmn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; about 3k on at 0.8 V
 
 * POWER-DOWN
-* With en low the bias is off and the comparator's nodes float, so they are lifted to vdd and
-* the switch stays open.
+* With en low the bias is off, so the comparator's nodes are lifted to vdd and atk is grounded,
+* which keeps the switch open.
+XMenp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMenn enb en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMpdc cout en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpdd cd1 en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpdb atkb en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpdd cd2 en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpda atk enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends attack

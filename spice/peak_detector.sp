@@ -27,8 +27,8 @@ XMl3 rel ibias vss vss sg13_lv_nmos w=1u l=100u ng=1 as=0.34p ad=0.34p ps=2.68u 
 
 * FOLLOWERS
 * 30 um2 each keeps the follower mismatch in the amplitude budget
-XMfp vdd ap pk vss sg13_lv_nmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMfn vdd an pk vss sg13_lv_nmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMfp fd ap pk vss sg13_lv_nmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMfn fd an pk vss sg13_lv_nmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMfr vdd tap_rep rep vss sg13_lv_nmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMfl vdd tap_rel rel vss sg13_lv_nmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
@@ -88,4 +88,9 @@ XMrst1 pk rdyb rst_mid vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps
 XMrst2 rst_mid rdyb vss vss sg13_lv_nmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMhp ap rdy vcm vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMhn an rdy vcm vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* POWER-DOWN
+* The followers' drains open while en is low. Their gates stay at vcm, so the reset stack on pk
+* drew 1 uA from them, and pk above the integrator's threshold let its pair conduct into vctl.
+XMfsw fd enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends peak_detector

@@ -13,17 +13,22 @@ The core is a fully differential OTA-C quadrature oscillator. A peak detector an
         trim_array C1               trim_array C2         0.5 pF per side
               |                          |                      |
    n1 <-------+---- gm1 <------ n2 ------+----------------------+---> outp, outn
-   |                            ^   gm3 (damping, ota_agc)
-   +------> gm2 (crossed) ------+   gm4 (two ota_agc cells, negative G)
-   |                                 ^ igm3, igm4
-   slicer --> osc --> trim_ctrl      |
+   |                            ^   gm3 (damping, ota_agc)      ^
+   +------> gm2 (crossed) ------+   gm4 (two ota_agc cells,     attack (switched damping
+   |                                 ^ igm3, igm4  negative G)   ^  while pk > att)
+   slicer --> osc --> trim_ctrl      |                           |
                         ^ clk        agc_integrator <-- peak_detector <-- outp, outn (AC-coupled)
                                       (preset, boost,      pk, rep, rel  ^ vcm, vamp
-                                       release latch)
+                                       release latch,
+                                       watchdog)
    bias (constant-gm on rppd, start-up leg, en) --> every bias current
 ```
 
-The amplitude loop is the second revision of the plan. The detector is AC-coupled to n2 and re-biased to vcm, so it reads the amplitude about vcm whatever the common mode and differential DC of n2, and both followers charge one hold capacitor. A replica follower on a tap 20 mV under vamp gives rep, and a release follower on a tap a further 31 mV down gives rel. At enable the integrator is preset near its equilibrium steering and held, and a start boost shifts the steering toward gm4 so the envelope grows 10 to 25% a cycle. The first time pk reaches rel (or, failing that, about 110 us after the detector is ready at tt and 55 us at ff_hot) the boost is removed and the integrator takes over. Until the bias is up, the supply is above about 0.97 V and n2's common mode has settled (a 6 us timer), the coupling nodes are held at vcm, pk is held low and the start latch is held set, so nothing can end the start early, also on a slow supply ramp with en high. gm1's CMFB sets n1's common mode and gm2's sets n2's; the ota_agc cells have no common-mode loop of their own.
+The amplitude loop is the second revision of the plan with the start of its third. The detector is AC-coupled to n2 and re-biased to vcm, so it reads the amplitude about vcm whatever the common mode and differential DC of n2, and both followers charge one hold capacitor. A replica follower on a tap 20 mV under vamp gives rep, and a release follower on a tap a further 31 mV down gives rel. gm1's CMFB sets n1's common mode and gm2's sets n2's; the ota_agc cells have no common-mode loop of their own.
+
+At enable the integrator is preset near its equilibrium steering and held, and a start boost of 875 nA in gm4's level shifter moves the steering toward gm4. The net negative conductance on n2 that this leaves, less the losses of both nodes, is the start conductance x: 9.6 to 10.7% of Gm1 at the three corners, so the envelope grows 35 to 40% a cycle. The first time pk reaches rel the release comparator removes the boost and the integrator takes over. No timer decides a normal start. A watchdog, about 540 us after the detector is ready at tt and 300 us at ff and 105 C, ends only a start that never reaches rel, and the startup bench fails any start that it ends. Until the bias is up, the supply is above about 0.97 V and n2's common mode has settled (a 6 us timer), the coupling nodes are held at vcm, pk is held low and the start latch is held set, so nothing can end the start early, also on a slow supply ramp with en high.
+
+A fast attack bounds what the integrator cannot catch. While pk stands above att, a follower on vamp at four discharge units that sits about 10 mV above rep, a comparator closes a switch between two 267 kOhm resistors across n2. That is a damping of 15% of Gm1, more than any start conductance, so the envelope turns within a cycle, and it is a resistor, so it cannot stop the oscillation. pk rises about half as fast as the envelope's peak, so the attack acts near 20% overshoot. It stays off in the settled state of every mismatch sample (attack_trips row).
 
 ## Results
 
@@ -73,7 +78,8 @@ Each block is one hand-written SPICE subcircuit in `spice/`, except `trim_array.
 | ota_agc | inp inn outp outn ibias en enb vdd vss | gm3 and gm4: the same pair with heavier degeneration, its gates shifted down by a PTAT drop on rppd, loads mirrored from its own tail, no CMFB, power-down switches | yes |
 | trim_array | p n b0 .. b6 vdd vss | fixed cap_cmim and binary-weighted 41.6 fF units per side, T-switches with the middle node pulled to vdd when off | yes |
 | peak_detector | inp inn vcm vamp pk rep rel rdy ibias en vdd vss | AC coupling to vcm, two followers into one 12 pF hold capacitor, replica and release followers on taps below vamp at 1.5 times the discharge current, supply detector, ready timer, resets | no |
-| agc_integrator | pk rep rel rdy ibagc igm3 igm4 ibias en vdd vss | NMOS-input integrator with zero resistor and ripple capacitor, level-shifted PMOS steering pair, release comparator, start latch held set until en and rdy, with preset, boost and timeout | no |
+| agc_integrator | pk rep rel rdy ibagc igm3 igm4 ibias en vdd vss | NMOS-input integrator with zero resistor and ripple capacitor, level-shifted PMOS steering pair, release comparator, start latch held set until en and rdy, with preset, 875 nA boost and a watchdog | no |
+| attack | n2p n2n pk vamp ibias en vdd vss | follower on vamp at four discharge units (att, about 10 mV above rep), comparator of pk against att, PMOS switch between two 267 kOhm rhigh resistors across n2, power-down pull-ups | no |
 | bias | en ib1 ib2 ibagc ibpd ibint ibsl vdd vss | constant-gm cell on rppd with cascode, start-up leg, PMOS outputs, each output grounded while en is low | no |
 | slicer | inp inn out ibias vdd vss | comparator with about 10 mV hysteresis on n1, CMOS output for osc | no |
 | trim_ctrl (rtl/) | clk rst_n en start osc code[6:0] done fail | trim search in the 16 MHz domain | logic |
@@ -128,11 +134,22 @@ The test command is `make check`. It builds the logic for Icarus and Verilator, 
 
 ## Benches
 
-The loop bench asserts start with en, so trim_ctrl's wait of 100 osc edges covers the amplitude's settling, and stops 16 oscillator periods after done (an RC delay of done with a 32 us time constant and `stop when`). Its 16 MHz clock reaches only trim_ctrl, so it comes from a digital oscillator with 1 ns edges rather than from a source through a resistance. An analog clock through a bridge tripled the run time (doc/failures.rst).
+The loop bench asserts start with en, so trim_ctrl's wait of 100 osc edges covers the amplitude's settling from the 1 mV kick, and stops 16 oscillator periods after done (an RC delay of done with a 32 us time constant and `stop when`). Its 16 MHz clock reaches only trim_ctrl, so it comes from a digital oscillator with 1 ns edges rather than from a source through a resistance. An analog clock through a bridge tripled the run time (doc/failures.rst).
 
 ngspice prints "XSPICE time is behind vtime" a few times in each loop run, each within 25 ns of a code change or of done. d_cosim advances trim_ctrl only when ngspice has solved a step and cuts the step to 33 ps after an output change, so ngspice can retry a step that ends before the logic's time. The logic has already clocked the edge that changed its output, and its output is scheduled at its own time plus the 100 ps delay, so the code reaches the arrays on time. A replayed clk edge carries the value the logic already holds and is ignored. A count could only move if an osc edge fell inside the retried span, which lasts at most about 22 ns, while the osc edge that ends a count lies two synchroniser cycles (about 125 ns) before the code change it causes. This was read from d_cosim's source (imr/ngspice) and checked in two loop runs at tt that both ended on code 73, the code the drift bench finds by simulating codes directly on the schematic.
 
-The start-up bench runs five cases side by side: the enable edge, a 100 us supply ramp with en high, a re-enable after 100 us low, en falling during growth, and an enable after 1 ms with the bias off. In every bench the 1 mV differential kick lands 12 us after the enable edge, once the core is biased, and settling is still counted in cycles from the edge. The ramp case kicks every 10 us from 70 to 100 us and at 107 us, because noise starts the growth as soon as the core has gain, which on the ramp comes at a different time at each corner; it counts settling from the supply at 95%.
+The start-up bench runs five cases in four decks: the enable edge followed, after 100 us low, by the re-enable; a 100 us supply ramp with en high; en falling for 5 us during growth (at 32 us, when the envelope is still growing at every corner); and an enable after 1 ms with the bias off. The 1 mV differential kick lands 12 us after each enable edge, once the core is biased, and settling is still counted in cycles from the edge. The ramp case kicks every 10 us from 70 to 100 us and at 107 us, because noise starts the growth as soon as the core has gain, which on the ramp comes at a different time at each corner; it counts settling from the supply at 95%. Each case is judged over 160 us, at least 67 cycles, and a case that has not settled by the end of its window reads 1000 cycles, so a short window can never pass for a settled one. The first 160 us of the enable case read the same figures as 213 us within 0.3 cycles and 0.3% (a short deck at the three corners). For each case the bench prints whether the release comparator ended the start (watchdog_starts is 0) or not.
+
+The amp, thd, current and drift benches measure the settled state, not the start. Their kick is 0.58 pC, 29 us after the enable edge, after the detector's ready timer at every point of the box, and sets n2 about 250 mV apart. pk passes rel within a cycle and the integrator takes over near the settled amplitude. amp and thd print how far the envelope moves over their window (a straight line through the period amplitudes) and give no figure where it moves more than 2.5 mV, a tenth of the amplitude row's tolerance; drift gives no figure where the frequencies of the two halves of its window differ by more than 0.4%, a tenth of its row's tolerance. amp also counts the fast attack's trips over its window.
+
+The simulator's tolerance is set per bench, by an `.options` line in the deck over the configuration's reltol of 1e-4. Each bench runs at the loosest tolerance that moved none of its figures by more than a tenth of its row's tolerance in the runs Y (section Bench times), and where a loosening showed a fault it was not taken:
+
+| Bench | reltol | Against 1e-4 |
+| --- | --- | --- |
+| loop | 2e-4 | code 59 and -0.13% against -0.08% at tt, code 30 and +0.04% against +0.08% at ss_cold; 3e-4 ended on code 58 (+0.24%) at tt |
+| amp, thd, current, drift | 5e-4 | amp 254.31 against 254.18 mV at 1e-3; thd within 0.2 dB at tt and 0.05 dB at ss_cold at 1e-3; drift within 0.003% at 1e-3. 1e-3 was not taken: it released the start latch at the ready edge (doc/failures.rst) |
+| startup, and every other bench | 1e-4 | at 3e-4 the interrupt case stopped with ngspice's error at tt |
+
 
 ## Bench times
 
