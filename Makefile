@@ -38,7 +38,7 @@ LOGIC_DIR := build/logic
 logic:
 	rm -rf $(LOGIC_DIR) && mkdir -p $(LOGIC_DIR)
 	printf '%s\n' '* tt' '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt' \
-	  '.option seed=1 method=gear reltol=1e-4' '.temp 27' '.param vdd=1.2' > $(LOGIC_DIR)/header.spice
+	  '.option seed=1 method=gear reltol=1e-4 rshunt=1e12' '.temp 27' '.param vdd=1.2' > $(LOGIC_DIR)/header.spice
 	SIGNOFF_HEADER=$(LOGIC_DIR)/header.spice SIGNOFF_NETLIST=spice/slicer.sp SIGNOFF_DIR=$(LOGIC_DIR) \
 	  $(PYTHON) benches/logic.py
 

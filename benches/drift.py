@@ -64,6 +64,9 @@ Clp outp 0 0.5p
 Cln outn 0 0.5p
 Ikick outp outn pulse(0 58u 30u 5n 5n 10n 1)
 
+* 1e-3 moved the 1.08 V, -40 C point at ss_cold by 2.1 points
+.options reltol=3e-4
+
 .control
 set num_threads=1
 save v(outp) v(outn)

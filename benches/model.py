@@ -159,7 +159,7 @@ def kit_header(name, process, extreme, vdd, temp):
         f".lib {models}/cornerHBT.lib hbt_{extreme}",
         f".lib {models}/cornerDIO.lib dio_{process}",
         f".include {models}/sg13g2_bondpad.lib",
-        ".option seed=1 method=gear reltol=1e-4",
+        ".option seed=1 method=gear reltol=1e-4 rshunt=1e12",
         f".temp {temp:g}",
         f".param vdd={vdd:g}",
         "",
