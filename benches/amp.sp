@@ -26,8 +26,6 @@ Clp outp 0 0.5p
 Cln outn 0 0.5p
 Ikick outp outn pulse(0 58u 30u 5n 5n 10n 1)
 
-.options reltol=5e-4
-
 .control
 set num_threads=1
 save v(outp) v(outn) v(vcm) v(xdut.n1p) v(xdut.n1n) v(xdut.pk) v(xdut.rep) v(xdut.xagc.vctl) v(xdut.xatk.atkb) v(xdut.xagc.q)

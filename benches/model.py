@@ -1143,9 +1143,6 @@ Clp outp 0 0.5p
 Cln outn 0 0.5p
 Ikick outp outn pulse(0 1u {T_KICK:g} 5n 5n 10n 1)
 
-* the amp bench's tolerance
-.options reltol=5e-4
-
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.pk) v(xdut.rep) v(xdut.xagc.vctl)

@@ -218,6 +218,24 @@ Supply current with en low
 - Cause: the detector's reset held pk at vss while the coupling nodes, and so the followers' gates, sat at vcm, and the two followers drew 24 uA each through two minimum-length reset devices. A first clamp that grounded the comparator's output drew 35 uA more through the comparator's input pair.
 - Fix: the reset is two 0.3u/20u devices in series, which hold pk near vcm - Vgs at about 0.5 uA, and the comparator's outputs are lifted to vdd. The remaining 8.9 uA at tt flows from the vset diode and the integrator's pair into the clear switches on vctl, because the preset switches stay on while en is low. Gating the preset switches with en would remove it. No limit of the specification covers this current, and the item stays on the open list.
 
+The idle bench (benches/idle.sp) has measured this current since. The runs named here are `signoff sim signoff/maaratone.toml BENCH` on the working tree:
+
+- Run I0: idle at tt, ss_cold and ff_hot on commit 7dabf41 with the bench added.
+- Run I1: the same after the change below.
+- Runs I2 and I3: amp at tt and ss_cold without mismatch (`--samples 0`), on commit 7dabf41 and after the change.
+- Run I4: bias and current at the three corners after the change, and current at ss_cold and ff_hot on commit 7dabf41.
+- Run I5: startup at the three corners after the change and at tt on commit 7dabf41, from a copy of the configuration that runs the bench with `--jobs 2`, with the second revision's start timeout.
+- Run I6: model at the three corners after the change.
+
+The entry:
+
+- Seen: 8.93 uA at tt, 5.51 uA at ss_cold and 15.78 uA at ff_hot (run I0).
+- Cause: the device currents of run I0's transients (its decks with every device current saved) showed three paths through devices that are on. The vset diode fed the clear switches on vctl and vz through the preset switches (4.2 uA at tt, 9.3 uA at ff_hot). With pk and rep above threshold, the integrator's pair carried 1.8 uA at tt from the load diode d1 into vctl, and XMl2 copied it. The detector's followers, with their gates at vcm, fed the reset stack on pk (1.1 uA).
+- Fix: a PMOS switch on enb opens the vset diode at its source (XMpds) and vset is grounded (XMpdg). At the source the switch has the whole supply as drive and drops 0.1 to 0.3 mV with en high. An NMOS switch at the drain first left the node between it and the diode free wherever vset was pulled above its diode level, and the model bench's release deck then needed the transient fallback at ss_cold. d1 is lifted (XMpdl) and the integrator's tail node tx is grounded (XMpdx), because with d1 lifted and tx free the operating point at ss_cold needed the transient fallback. A PMOS switch on enb opens the followers' drains (XMfsw in peak_detector), so the reset holds pk at vss and the integrator's pair stays off. The idle bench then gives 0.102 uA at tt, 0.004 uA at ss_cold and 3.34 uA at ff_hot (run I1), with no transient-op fallback at any corner, and the same within 0.05 uA for 8 mismatch samples at each corner (a copy of the configuration with samples = 8 on the row).
+- Left open: what remains is leakage of off devices, and at ff_hot it stays above the 1 uA of the idle_current row. 2.2 uA of it is in the drawn cells. The power-down switches of ota and ota_agc hold tcm, pr, pra and prb at vdd, and the L = 4u mirror devices below them leak about 60 nA per square at ff_hot (1.7 uA in all). The trim arrays' off switches leak 0.44 uA at code 64, as much as with en high. Closing it needs series switches in those legs and a redraw of ota and ota_agc.
+- With en high: amp_mv at tt is 254.18 mV before and 254.19 mV after (runs I2 and I3), the supply current is 141.44 uA at tt and did not move at ss_cold and ff_hot, and the bias starts in 1.34, 2.14 and 1.19 us as before (run I4). At the enable edge the filter now starts from 0 V, where the clear switches had held vz at 0.12 V at tt, 0.03 V at ss_cold and 0.36 V at ff_hot against the vset diode (short decks of the macro, not kept), and pk starts from vss instead of vcm - Vgs. rep, which no device holds while en is low, also starts from another level (0.88 against 0.81 V at ss_cold), and the supply detector and rdy follow 0.8 us later there (short decks, not kept). At ss_cold the envelope therefore grows about 4 us later, and amp_mv, taken from 150 us while the envelope still settles, reads 252.14 against 252.43 mV (runs I2 and I3). With the second revision's start timeout, still in the tree then, the start-up figures moved by at most 2.8 cycles and 1.8 points (run I5), and the ramp case at ff_hot, which that timeout ended, went from 25.2 to 25.9%; the third revision's start was measured after this change (README, section Results). The model bench still meets model_agreement (0.153, 0.108 and 0.488%, run I6), but its 150 us record of the macro at ss_cold now ends before the envelope has settled, so it prints the record's length (62.3 cycles) as the macro's start-up, against 45.3 cycles in run M1.
+- A 2u/0.13u follower switch let the start-up bench's cold case at tt stop with "timestep too small" at node vcm, 145 us after the enable with the oscillation settled, while the same deck ran through with a 1u or a 4u switch and with either block's change alone. The cold case is numerically fragile at that point, as it was with reltol=1e-3. The 1u switch is used.
+
 Model 9.2% slow at ss_cold
 --------------------------
 
@@ -288,3 +306,11 @@ Fast attack threshold against the envelope
 - Seen: at 10% overshoot of the envelope, pk stood only 4 to 6 mV above rep (tt, enable case).
 - Cause: pk follows the peak through the coupling divider and the followers' burst conduction, and rises about half as fast as the envelope's peak.
 - Fix: none. The threshold stays at about 10 mV above rep (att, 8 to 10 mV over the corners), clear of pk's settled ripple and offsets, so the attack acts near 20% overshoot and bounds wind-up; the preset, the boost and the release comparator keep a normal start under 13%.
+
+Settled run stopped on a time step too small
+--------------------------------------------
+
+- Seen: with the fast attack in the macro, the startup bench's cold case stopped with a time step too small at node vcm 134 us after its enable edge at tt, in the settled state, and the amp bench's eighth mismatch sample at tt did the same at 115 us (run P).
+- Cause: the attack comparator's load diode sat on the pk side. While the amplitude is settled pk stands about 10 mV under att, so that side of the pair carries almost none of the tail, and the diode's gate was held only by subthreshold current. The same deck without the attack ran to the end.
+- Attempt 1: itl4=100 in the amp sample, which stopped at the same time point.
+- Fix: the diode moved to the att side, which carries the tail while the amplitude is settled, with an inverter after the second stage. Both runs then ran to the end. The cold case at ff_hot still stopped on a time step too small at vcm 26 us after its edge (a short run of the startup bench); with rshunt=1e12 in the configuration's options, 1 TOhm from every node to ground and at most 1.3 pA, it ran through, 28.0 cycles and 1.4% overshoot, and so did the cold case at tt (26.6 cycles and 8.9% without rshunt, 27.4 and 9.4% with it and the old comparator).

@@ -120,10 +120,11 @@ The logic bench (`benches/logic.py`) runs trim_ctrl in Verilator around the Veri
 Tools: ngspice 45 with d_cosim, OpenVAF, Icarus Verilog 13, Verilator, Yosys with read_slang, OpenROAD with its flow scripts (ORFS), KLayout's Python module, Magic and netgen, Python 3 with numpy (and matplotlib for `doc/datasheet_plots.py`, which regenerates the datasheet's plots from a run's outputs and is not part of CI), and `signoff`, the project's sign-off command. The project needs `signoff` as installed on the design machines. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 
 ```
-make loop      # the whole loop at typical: trimmed frequency error, amplitude and code
+make loop      # draws the cells, then the whole loop at tt: trimmed code, frequency error and amplitude
 make layout    # the drawn cells into build/gds, their extraction and back-annotation
-make crossings # each block's shortest bench at the crossings, outside CI (doc/crossings.rst)
+make crossings # each block's shortest bench at the crossings, x over the box, and the box's start cases, outside CI (doc/crossings.rst)
 make model-codes model-envelope  # the model's records over the codes and over the box (doc/model.rst)
+make model-window  # the model's start window: settling and overshoot against the start conductance x
 make logic     # the logic bench around the model, outside signoff, with a tt header of its own
 make reset     # the Icarus reset test of trim_ctrl
 make flow      # trim_ctrl through the OpenROAD flow at FLOW_HOME, which .ci/run sets to /opt/orfs/flow when it is unset
