@@ -263,7 +263,7 @@ Findings met in the model and logic work
 Findings of the drawn core and the third revision
 -------------------------------------------------
 
-Runs named here: run P is `signoff run signoff/maaratone.toml` of the working tree of commit COMMIT_P, run Q is CI (`.ci/run`) on a clean clone of the commit that closes the third revision's start, run X4 is the start conductance over the box in doc/crossings.rst, and runs W1 and Y are the model's start window (doc/model.rst) and the tolerance comparisons (README, section Bench times).
+Runs named here: run R is CI (`.ci/run`) on a clean clone of commit 565b939 with an empty HOME, exit 0 after 36.2 minutes; run P is `signoff run signoff/maaratone.toml` of an earlier tree of this revision (README, section Results); run X4 is the start conductance over the box (doc/crossings.rst); runs W1 and Y are the model's start window (doc/model.rst) and the tolerance comparisons (README, section Benches); runs I0 to I6 are the idle-current runs (doc/failures.rst, supply current with en low).
 
 .. list-table::
    :header-rows: 1
@@ -280,28 +280,28 @@ Runs named here: run P is `signoff run signoff/maaratone.toml` of the working tr
      - blocker
      - The timeout became a watchdog at three times the slowest release or more, so the comparator alone ends a normal start. The boost was set from the model's start window (x from 4% up to 15%) to an x of 9.6 to 10.7% at the three corners. A fast attack (a switched 15% damping on n2 while pk stands above att) bounds what is left.
      - benches/start_x.sp (start_window row, and make crossings at the box), startup bench (startup_overshoot, startup_settle and startup_watchdog rows), make model-window
-     - RESULT_T1
+     - Met at the three corners: every start case released by the comparator, settling in at most 41.5 cycles with at most 11.8% overshoot, and x at 10.6, 10.2 and 9.5% (run R, extracted). Not met over the box: x is 2.7% at tt and 1.0% at ff at 1.08 V and 105 C, below the window, after three recorded attempts on the boost (run X4, doc/failures.rst). The box's enable and ramp cases and the model's envelope record with the new start were not run. Open items startup-box and model-envelope.
    * - T3
      - The macro drew 8.9 to 15.8 uA with en low, through the preset diode and the integrator into the clear switches.
      - minor
-     - RESULT_T3_FIX
+     - The vset diode opened at its source, vset, the integrator's tail node and pk held low, d1 lifted and the detector's followers opened at their drains, each by an en-gated switch.
      - benches/idle.sp (idle_current row)
-     - RESULT_T3
+     - Met at tt (0.10 uA) and ss_cold (0.004 uA), not at ff_hot (3.37 uA, run R), where leakage of off devices is left, 2.2 uA of it in the drawn ota and ota_agc cells and the trim arrays (doc/failures.rst). Open item maaratone:spec:idle_current.
    * - T4
      - CI took 335 CPU-minutes on a clean clone, more than a 2-core machine gives in 120 minutes.
      - major
      - The tolerance per bench (runs Y), spans cut to what settling needs (amp, thd, current and drift kicked to the amplitude after ready, start windows of 160 us), the re-enable case in the enable case's deck, and the r7_trim_leak bench given a row.
      - .ci/run under a timer of user and system time, README section Bench times
-     - RESULT_T4
+     - Not met: 245.9 CPU minutes and 36.2 minutes (run R), against 334 and 48.6 in run K. Open item ci-time.
    * - S3
      - A fast attack that dumps charge on the integrator swings the steering fully to gm3 and kills the oscillation.
      - major
      - The attack is a resistor across n2, switched by its own comparator, and never touches the integrator. It is 15% of Gm1, so it turns the envelope but cannot stop it.
      - startup bench, attack_trips row on the amp bench with 8 samples at each corner
-     - RESULT_S3
+     - Met: every start case at the three corners settles with the attack in the macro, and the attack never trips in the settled state of the 24 mismatch samples (attack_trips 0, run R). In a start wound up by a simulation artefact the attack turned the envelope 13 times over 80 us and never stopped it (doc/failures.rst).
    * - S4
      - The plan's CPU table did not close: 224 core-minutes planned against 335 measured.
      - major
      - A measured table of each bench's CPU time in the README, and the whole run measured as user and system time. The unit-switch array and the second range are not built yet, so their share is not in it.
      - as T4
-     - RESULT_S4
+     - The table is in the README (section Bench times, run R); the measured total is over 180 CPU minutes (T4).

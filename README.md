@@ -32,37 +32,42 @@ A fast attack bounds what the integrator cannot catch. While pk stands above att
 
 ## Results
 
-The figures come from `signoff run signoff/maaratone.toml` of the working tree that became the commit after 9ab05e1 (run G) unless a row says otherwise. ota, ota_agc and trim_array are drawn and simulated back-annotated (extracted, section Drawn cells); the detector, integrator, bias and slicer are schematic with estimated wire loads. The model row compares the Verilog-A model with the macro (run M1, doc/model.rst), and the logic rows come from run L2 (section Trim search). The corners are tt (27 C, 1.2 V), ss_cold (ss, wcs passives, -40 C, 1.08 V) and ff_hot (ff, bcs passives, 105 C, 1.32 V).
+The figures come from run R, `.ci/run` on a clean clone of commit 565b939 with an empty HOME, unless a row says otherwise. ota, ota_agc and trim_array are drawn and simulated back-annotated (extracted, section Drawn cells); the detector, integrator, bias, slicer and attack are schematic with estimated wire loads. The corners are tt (27 C, 1.2 V), ss_cold (ss, wcs passives, -40 C, 1.08 V) and ff_hot (ff, bcs passives, 105 C, 1.32 V). The start-up cases are in the order enable, ramp, re-enable, en falling in growth, enable after 1 ms.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 | --- | --- | --- | --- | --- | --- |
-| function_typical: trimmed frequency error, whole loop | ±1% | -0.08% (code 59) | | | met, extracted |
-| function: the same at each corner | ±1% | -0.08% | +0.08% (code 30) | +0.17% (code 93) | met, extracted |
-| freq_trimmed: at 27 C and 1.2 V | ±1% | (function_typical) | -0.11% (code 28) | -0.01% (code 100) | met, extracted |
-| drift with the code held, four corners of the box | ±4% | +1.6, -3.4, +2.4, -2.0% | +1.3, -2.7, +2.2, -1.1% | +1.9, -3.9, +2.7, -2.5% | met, extracted (stretch ±2% missed) |
-| amplitude, 8 mismatch samples | 225 to 275 mV | 249.7 to 256.7 mV | 247.9 to 255.0 mV | 242.8 to 249.9 mV | met, extracted |
-| THD at codes 64 and 0 | -35 dBc | -56.2, -57.2 dBc | -50.5, -51.3 dBc | -48.5, -49.2 dBc | met, extracted (stretch -45 dBc also met) |
-| startup_settle: enable, ramp, re-enable, en falling in growth, enable after 1 ms | 100 cycles | 32, 36, 39, 32, 33 | 46, 35, 46, 47, 48 | 30, 34, 29, 29, 31 | met, extracted |
-| startup_overshoot, the same cases | 20% | 11.5, 13.5, 13.3, 12.1, 11.5% | 0.0% in each | 2.3, 25.2, 1.9, 2.7, 3.2% | not met (ramp at ff_hot) |
-| supply current | 200 uA | 141.4 uA | | | met, extracted |
-| model agreement: settled frequency of the model against the macro at code 64 | ±2% | +0.15% | +0.13% | +0.49% | met, model against extracted (run M1) |
+| function_typical: trimmed frequency error, whole loop | ±1% | +0.21% (code 58) | | | met, extracted |
+| function: the same at each corner | ±1% | +0.21% | -0.02% (code 30) | +0.05% (code 93) | met, extracted |
+| freq_trimmed: at 27 C and 1.2 V | ±1% | (function_typical) | +0.21% (code 27) | -0.11% (code 100) | met, extracted |
+| drift with the code held, 1.08 V at -40 and 105 C, 1.32 V at -40 and 105 C | ±4% | +1.6, -3.3, +2.4, -2.0% | +1.3, -2.5, +2.2, -1.1% | +1.9, -3.9, +2.7, -2.5% | met, extracted (stretch ±2% missed) |
+| amplitude, 8 mismatch samples | 225 to 275 mV | 249.8 to 260.3 mV | 248.5 to 258.5 mV | 242.1 to 253.3 mV | met, extracted |
+| THD at codes 64 and 0 | -35 dBc | -56.2, -57.2 dBc | -50.4, -51.2 dBc | -48.6, -49.2 dBc | met, extracted (stretch -45 dBc also met) |
+| startup_settle, five cases | 100 cycles | 26.7, 30.3, 34.2, 26.4, 28.6 | 40.4, 32.7, 41.4, 41.4, 41.5 | 26.9, 20.2, 24.8, 25.3, 28.0 | met, extracted |
+| startup_overshoot, the same cases | 20% | 8.8, 11.8, 11.2, 9.9, 9.0% | 0.3, 3.7, 3.1, 2.2, 2.4% | 1.1, 0.5, 0.6, 0.9, 1.4% | met, extracted |
+| supply current | 200 uA | 141.1 uA | | | met, extracted |
+| model agreement: settled frequency of the model against the macro at code 64 | ±2% | +0.21% | +0.18% | +0.54% | met, model against extracted |
 | cmfb phase margin, gm1's loop and n2's loop with the ota_agc cells | 45 deg | 64.6, 65.3 | 71.6, 72.6 | 56.4, 57.8 | met, extracted |
 | bias start-up, enable edge and supply ramp | 10 us | 1.34, 0 | 2.14, 0 | 1.19, 0 | met, schematic |
 
-The start-up cases print the amplitude at release too: 91 to 95% of the final amplitude at tt, 95 to 96% at ss_cold and 84 to 86% at ff_hot, except the ramp case at ff_hot, where the start timeout ends the start at 46%. With en low the macro draws 8.9 uA at tt, 5.5 uA at ss_cold and 15.8 uA at ff_hot (a transient of the macro with en low and the schematic cells, a short deck outside the project's benches); no row covers it, and the path that remains is on the open list.
+The start-up cases print the amplitude at release too: 99 to 103% of the final amplitude at tt, 96 to 103% at ss_cold and 89 to 93% at ff_hot, and the release comparator ended every start (startup_watchdog). The model's settling and overshoot beside the macro's, printed by the model bench and gating nothing, are 37.0 against 26.7 cycles and 6.7 against 8.7% at tt, 33.0 against 40.4 and 3.5 against 0.4% at ss_cold, and 39.2 against 27.0 and 8.1 against 1.1% at ff_hot.
 
-Review rows of the project's own:
+Rows of the project's own:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 | --- | --- | --- | --- | --- | --- |
+| start_window: start conductance x with the start latch held | 4 to 15% of Gm1 | 10.6% | 10.2% | 9.5% | met, extracted (below 4% at two points of the box, run X4) |
+| startup_watchdog: starts not ended by the release comparator | 0 | 0 of 5 | 0 of 5 | 0 of 5 | met, extracted |
+| attack_trips: fast attack trips in the settled state, 8 samples | 0 | 0 | 0 | 0 | met, extracted |
+| idle_current: supply current with en low | 1 uA | 0.10 uA | 0.004 uA | 3.37 uA | not met at ff_hot, schematic |
+| trim_plate_bias: lowest bottom plate of an off bit | -0.3 V | -0.21 V | -0.25 V | -0.10 V | met, extracted |
 | agc_reach (R3) | margin above 0 | 50.0% | 50.5% | 36.0% | met |
 | headroom (R5) | 0 mV | 11 mV worst | 34 mV worst | -65 mV (gm4 inputs), gm1 and gm2 inputs and tails short | not met |
-| r1_detector (R1), at -40, 27 and 105 C | ±4.4% | +0.6, +0.5, -0.7% | +0.1, -0.0, -1.3% | +1.3, +1.3, +0.2% | met |
+| r1_detector (R1), at -40, 27 and 105 C | ±4.4% | +0.6, +0.5, -0.7% | +0.1, 0.0, -1.3% | +1.3, +1.3, +0.2% | met |
 | r2_offset (R2), r1_detector's dc_shift_pct at the three temperatures | ±0.5% | 0% | 0% | 0% | met |
 
-The drawn cells' own configurations pass (signoff/ota.toml, signoff/ota_agc.toml and signoff/trim_array.toml, SIGNOFF PASS on the working tree of run G). Run H is `.ci/run` on a clean clone of commit 23f6903 with an empty HOME: exit 0 after 43.9 minutes and 298 CPU minutes (user and system time of the whole run), SIGNOFF OPEN for signoff/maaratone.toml with every failure on signoff/pending, SIGNOFF PASS for the three drawn cells, and every figure equal to run G's. Run J is the same on commit 4730691, which adds the model, the logic bench, the flow and the datasheet: exit 0 after 53.1 minutes and 367 CPU minutes, SIGNOFF OPEN for signoff/maaratone.toml with every failure on signoff/pending and its three faults caught, SIGNOFF PASS for the three drawn cells, every figure of run H unchanged, and the model and logic rows equal to runs M1 and L2. Run K is the same on commit 148f967, after the logic bench was made to read the model's defaults through the model's own measurement module: exit 0 after 48.6 minutes and 334 CPU minutes, with every figure equal to run J's.
+Run R took 36.2 minutes and 245.9 CPU minutes (user and system time of the whole `.ci/run`, section Bench times), and exited 0 with SIGNOFF OPEN for signoff/maaratone.toml, whose failures (idle_current and headroom) are both on signoff/pending, its three faults caught, and SIGNOFF PASS for signoff/ota.toml with its fault caught, signoff/ota_agc.toml and signoff/trim_array.toml. Run Q, the same CI on the tree before the amp bench and the model's macro went back to reltol 1e-4, was stopped after signoff/maaratone.toml reported three amp samples and the model's macro at ss_cold stopped on a time step too small at 5e-4. Run P is `signoff run signoff/maaratone.toml` of the tree with the 875 nA boost, before the attack comparator was turned round (doc/failures.rst). Runs H, J and K are the CI runs of the second revision (doc/design_review.rst).
 
-The datasheet (doc/datasheet.rst) gives the same figures with minimum, typical and maximum, the curves and the rows not met. Run M1 is `signoff sim signoff/maaratone.toml model` at tt, ss_cold and ff_hot with the model records of `make model-codes` and `make model-envelope` (doc/model.rst). Run L2 is `signoff sim signoff/maaratone.toml logic model --corner tt` of the working tree of the datasheet's commit, with the flow's figures from `signoff sim signoff/maaratone.toml logic flow --corner tt` of commit d1a88fc, whose RTL is the same.
+The datasheet (doc/datasheet.rst) gives the same figures with minimum, typical and maximum, the curves and the rows not met. The model's start window is run W1 (doc/model.rst).
 
 ## Model
 
@@ -88,7 +93,7 @@ Each block is one hand-written SPICE subcircuit in `spice/`, except `trim_array.
 
 `layout/draw.py` draws ota, ota_agc and trim_array from the kit's PCells into build/gds (run `make layout`). The input pairs and the degeneration halves are common-centroid with dummies, and each array's units sit in a common-centroid grid inside a ring of dummies. Each cell has a configuration of kind analog (signoff/ota.toml, signoff/ota_agc.toml, signoff/trim_array.toml) with zero DRC errors, an LVS match, extracted capacitance and one row on the cell alone, and `layout/rules.py` measures LU.b and the wide-metal spacing rules on each GDS (`make rules`). Plots of the cells are in doc/layout_ota.png, doc/layout_ota_agc.png and doc/layout_trim_array.png.
 
-The whole-circuit benches simulate the drawn cells through `layout/backannotate.py`: the schematic's devices with every capacitor of Magic's extraction, each node inside a resistor chain merged into the nearest schematic net. Magic's own netlist, with every finger and resistor segment a device, ran seven times slower, which would have put the loop bench far past its 15-minute bound. The annotated netlists keep 55% (ota), 62% (ota_agc) and 100% (trim_array) of Magic's capacitance, and the rest is capacitance inside one net after the merge. Magic's full netlists are what the cells' own configurations simulate.
+The whole-circuit benches simulate the drawn cells through `layout/backannotate.py`: the schematic's devices with every capacitor of Magic's extraction, each node inside a resistor chain merged into the nearest schematic net. Magic's own netlist, with every finger and resistor segment a device, ran seven times slower, which would have put the loop bench far past its 15-minute bound. The annotated netlists keep 59% (ota), 66% (ota_agc) and 100% (trim_array) of Magic's capacitance (`make layout` in run R), and the rest is capacitance inside one net after the merge. Magic's full netlists are what the cells' own configurations simulate.
 
 ## Macro pins
 
@@ -139,7 +144,7 @@ The loop bench asserts start with en, so trim_ctrl's wait of 100 osc edges cover
 
 ngspice prints "XSPICE time is behind vtime" a few times in each loop run, each within 25 ns of a code change or of done. d_cosim advances trim_ctrl only when ngspice has solved a step and cuts the step to 33 ps after an output change, so ngspice can retry a step that ends before the logic's time. The logic has already clocked the edge that changed its output, and its output is scheduled at its own time plus the 100 ps delay, so the code reaches the arrays on time. A replayed clk edge carries the value the logic already holds and is ignored. A count could only move if an osc edge fell inside the retried span, which lasts at most about 22 ns, while the osc edge that ends a count lies two synchroniser cycles (about 125 ns) before the code change it causes. This was read from d_cosim's source (imr/ngspice) and checked in two loop runs at tt that both ended on code 73, the code the drift bench finds by simulating codes directly on the schematic.
 
-The start-up bench runs five cases in four decks: the enable edge followed, after 100 us low, by the re-enable; a 100 us supply ramp with en high; en falling for 5 us during growth (at 32 us, when the envelope is still growing at every corner); and an enable after 1 ms with the bias off. The 1 mV differential kick lands 12 us after each enable edge, once the core is biased, and settling is still counted in cycles from the edge. The ramp case kicks every 10 us from 70 to 100 us and at 107 us, because noise starts the growth as soon as the core has gain, which on the ramp comes at a different time at each corner; it counts settling from the supply at 95%. Each case is judged over 160 us, at least 67 cycles, and a case that has not settled by the end of its window reads 1000 cycles, so a short window can never pass for a settled one. The first 160 us of the enable case read the same figures as 213 us within 0.3 cycles and 0.3% (a short deck at the three corners). For each case the bench prints whether the release comparator ended the start (watchdog_starts is 0) or not.
+The start-up bench runs five cases in four decks: the enable edge followed, after 100 us low, by the re-enable; a 100 us supply ramp with en high; en falling for 5 us during growth (at 32 us, when the envelope is still growing at every corner); and an enable after 1 ms with the bias off. The 1 mV differential kick lands 12 us after each enable edge, once the core is biased, and settling is still counted in cycles from the edge. The ramp case kicks every 10 us from 70 to 100 us and at 107 us, because noise starts the growth as soon as the core has gain, which on the ramp comes at a different time at each corner; it counts settling from the supply at 95%. Each case is judged over 160 us, at least 67 cycles, and a case that has not settled by the end of its window reads 1000 cycles, so a short window can never pass for a settled one. Cut at 160 and at 213 us, the same records of the enable case read the same figures within 0.3 cycles and 0.3% at the three corners (the startup bench on the tree of the 875 nA boost). For each case the bench prints whether the release comparator ended the start (watchdog_starts is 0) or not.
 
 The amp, thd, current and drift benches measure the settled state, not the start. Their kick is 0.58 pC, 29 us after the enable edge, after the detector's ready timer at every point of the box, and sets n2 about 250 mV apart. pk passes rel within a cycle and the integrator takes over near the settled amplitude. amp and thd print how far the envelope moves over their window (a straight line through the period amplitudes) and give no figure where it moves more than 2.5 mV, a tenth of the amplitude row's tolerance; drift gives no figure where the frequencies of the two halves of its window differ by more than 0.4%, a tenth of its row's tolerance. amp also counts the fast attack's trips over its window.
 
@@ -147,31 +152,32 @@ The simulator's tolerance is set per bench, by an `.options` line in the deck ov
 
 | Bench | reltol | Against 1e-4 |
 | --- | --- | --- |
-| loop | 2e-4 | code 59 and -0.13% against -0.08% at tt, code 30 and +0.04% against +0.08% at ss_cold; 3e-4 ended on code 58 (+0.24%) at tt |
-| amp, thd, current, drift | 5e-4 | amp 254.31 against 254.18 mV at 1e-3; thd within 0.2 dB at tt and 0.05 dB at ss_cold at 1e-3; drift within 0.003% at 1e-3. 1e-3 was not taken: it released the start latch at the ready edge (doc/failures.rst) |
-| startup, and every other bench | 1e-4 | at 3e-4 the interrupt case stopped with ngspice's error at tt |
+| loop | 2e-4 | code 59 and -0.047% against -0.082% at tt, code 30 and code 28 at ss_cold and at 27 C, 1.2 V, code 93 and code 100 at ff_hot and at 27 C, 1.2 V, each within 0.071%; 3e-4 ended on code 58 (+0.24%) at tt |
+| drift | 3e-4 | every figure within 0.0013 points at the three corners; 1e-3 moved the 1.08 V, -40 C point at ss_cold by 2.1 points |
+| thd, current | 5e-4 | thd within 0.12 dB and current within 0.002 uA at 1e-3 at the corners run; 1e-3 was not taken, because it released the start latch at the ready edge (doc/failures.rst) |
+| amp, startup, and every other bench | 1e-4 | amp at 5e-4 stopped on a time step too small in two of 24 mismatch samples (run Q); the startup bench's cold case stopped the same way at 2e-4 and its interrupt case at 3e-4 |
 
+Runs Y are `signoff sim signoff/maaratone.toml BENCH` of commit 7dabf41, the second revision, with only the deck's `.options` line changed, run beside this session's other work on the shared cores.
 
 ## Bench times
 
-Minutes of each bench in CI run J, from the first to the last file of each run folder. For drift and startup, which run two and three simulations at a time, and for the model bench, whose macro runs beside its block decks, the CPU column adds up their simulations. Every bench shared the 8 cores with the others, and drift and startup run more simulations than signoff counts as jobs, so these figures are high; the whole run's CPU time below is the measured one.
+Minutes of each bench in CI run R, from the first to the last file of each run folder, with every bench sharing the 8 cores. startup and drift run two simulations at a time, so their CPU time is up to twice their minutes. The whole run's CPU time below is the measured one.
 
-| Bench | Runs | Minutes in all | CPU minutes | Longest run |
+| Bench | Runs | Minutes in all | Longest run | Tolerance |
 | --- | --- | --- | --- | --- |
-| startup (five cases) | 3 | 46.2 | 129.2 | 17.0 |
-| loop (tt, ss_cold, ff_hot, and ss_cold and ff_hot at 27 C, 1.2 V) | 5 | 94.6 | 94.6 | 19.5 |
-| amp (8 samples at 3 corners, 200 us) | 24 | 74.3 | 74.3 | 4.9 |
-| drift (trimmed code, reference and four box corners) | 3 | 43.9 | 70.8 | 16.6 |
-| thd (two macros, 190 us) | 3 | 59.0 | 59.0 | 22.0 |
-| model (block decks, model and macro at code 64) | 3 | 12.6 | 17.9 | 4.9 |
-| current | 1 | 6.8 | 6.8 | 6.8 |
-| logic (16 cases around the model, reset test) | 1 | 6.5 | 6.5 | 6.5 |
-| r1_detector (also gives r2_offset) | 3 | 6.5 | 6.5 | 2.5 |
-| flow (two threads) | 1 | 3.8 | 3.8 | 3.8 |
-| r3_reach, r5_headroom, bias, cmfb | 12 | 1.2 | 1.2 | 0.2 |
-| all | 59 | 355 | 471 | |
+| loop (tt, ss_cold, ff_hot, and ss_cold and ff_hot at 27 C, 1.2 V) | 5 | 68.5 | 13.9 | 2e-4 |
+| amp (8 samples at 3 corners, 170 us) | 24 | 54.2 | 3.2 | 1e-4 |
+| thd (two macros, 170 us) | 3 | 29.1 | 10.3 | 5e-4 |
+| startup (five cases in four decks, two at a time) | 3 | 27.4 | 10.7 | 1e-4 |
+| drift (trimmed code, reference and four box points, two at a time, 130 us) | 3 | 22.1 | 8.3 | 3e-4 |
+| model (block decks, model and macro at code 64) | 3 | 8.7 | 3.4 | 1e-4 |
+| logic (16 cases around the model, reset test) | 1 | 6.5 | 6.5 | |
+| r1_detector (also gives r2_offset) | 3 | 5.2 | 1.8 | 1e-4 |
+| flow | 1 | 2.8 | 2.8 | |
+| current | 1 | 1.9 | 1.9 | 5e-4 |
+| start_x, idle, r3_reach, r5_headroom, r7_trim_leak, bias, cmfb | 21 | 1.7 | 0.2 | 1e-4 |
 
-Run alone, the model bench took 2.5 CPU minutes at tt, 2.4 at ss_cold and 3.0 at ff_hot (run M1), the logic bench 8.0 CPU minutes (run L2) and the flow 2.7. The faults of signoff/maaratone.toml took 4.7 minutes in run J. The whole CI run J took 53.1 minutes and 367 CPU minutes (user and system time), against 43.9 and 298 for run H; the model bench, the logic bench, the flow and the two new faults make most of the difference. thd runs 190 us and measures from 130 us, where the THD agrees with the 200 to 300 us window of run D within 0.1 dB, and r2_offset reads r1_detector's dc_shift_pct instead of a bench of its own. The load stays over the 200 core-minutes that a 2-core CI machine allows within its 120 minutes, over the 30-minute aim on 8 cores, and the loop's 15-minute bound, and the item stands in signoff/pending (ci-time).
+signoff/maaratone.toml's benches took 29.5 minutes and its three faults 5.5 minutes; the drawn cells' configurations, the layout, the logic builds and the pytest tests took the rest. The whole run R took 36.2 minutes and 245.9 CPU minutes (user and system time), against 48.6 minutes and 334 CPU minutes for run K. That is still over the 180 CPU minutes that a 2-core CI machine allows within its 120 minutes and over 25 minutes on 8 cores, and the item stands in signoff/pending (ci-time). The loop's runs and the 24 amp runs are most of what is left.
 
 ## Open items
 
