@@ -116,9 +116,9 @@ XMb2n qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u p
 * WATCHDOG
 * late falls about 540 us after the detector is ready at tt, 300 us at ff and 105 C and 1.3 ms
 * at ss and -40 C, three times the slowest normal release or more, and ends only a start that
-* pk has not ended by reaching rel. The startup bench counts such a start as failed. A 110 us timeout here once decided the
-* start wherever the losses were high and handed a small envelope to the integrator, which
-* then wound up and overshot by 25%.
+* pk has not ended by reaching rel. The startup bench counts such a start as failed. A 110 us
+* timeout here once decided the start wherever the losses were high and handed a small envelope
+* to the integrator, which then wound up and overshot by 25%.
 XMtop tmo cpd vdd vdd sg13_lv_pmos w=1u l=50u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 5 nA
 XCtmo tmo vss cap_cmim w=57.7u l=57.7u
 XMtor tmo hold tox vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -128,10 +128,10 @@ XMtin late tmo vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68
 
 * START BOOST
 * 875 nA more in gm4's follower while q is high shifts the steering toward gm4. The start
-* conductance x is then 9.6 to 10.7% of Gm1 at the three corners, inside the model's window
-* (4% up to 15%, where its sweep stops) with both overshoot and settling well inside their limits. Over the box it runs from
-* 1.0% (ff, 1.08 V, 105 C) to 14.5% (ss, 1.32 V, -40 C); 1.5 uA lifted the low end to 5.9% but
-* overshot 22.7% at tt. The shift goes at once when q falls.
+* conductance x is then 9.5 to 10.7% of Gm1 at the three corners, inside the model's window
+* (4% up to 15%, where its sweep stops), with overshoot and settling well inside their limits.
+* Over the box it runs from 1.0% (ff, 1.08 V, 105 C) to 14.5% (ss, 1.32 V, -40 C); 1.5 uA lifted
+* the low end to 5.9% but overshot 22.7% at tt. The shift goes at once when q falls.
 XMbs boostx ibias vss vss sg13_lv_nmos w=3.5u l=4u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
 XMbsw g4 q boostx vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends agc_integrator
