@@ -283,7 +283,7 @@ Start conductance over the operating box
 - Cause: the losses on n1 and n2 rise steeply where the PMOS loads lose headroom (1.08 V and 105 C) and fall at 1.32 V and -40 C, so a fixed preset and boost give an x that moves by about 13 points of Gm1 over the box.
 - Attempt 1: the 625 nA boost of the second revision. x was 7.2 to 8.3% at the three corners and -1.2 to 11.8% over the box (start_x at tt, ss_cold and ff_hot with `--at vdd=1.08,1.32 --at temp=-40,105`).
 - Attempt 2: a 1.5 uA boost, which moves the whole range to 5.9 to 20.4%, above the low end of the model's window (4%, run W1, whose sweep stops at 15%). At the three corners the startup bench then overshot 22.7% (tt, enable) and 21.5% (ss_cold, ramp), because at 60% growth a cycle the detector lags the envelope and the start is released at 104 to 114% of the final amplitude. Taken back.
-- Attempt 3: an 875 nA boost, x 9.6 to 10.7% at the three corners. Every case passes at the three corners, with at most 12.2% overshoot and 40 cycles, each released by the comparator. Over the box x runs from 1.0% (ff, 1.08 V, 105 C) and 2.7% (tt, 1.08 V, 105 C) to 14.5% (run X4, doc/crossings.rst), so those two points stay below the window.
+- Attempt 3: an 875 nA boost, x 9.5 to 10.7% at the three corners. Every case passes at the three corners, with at most 12.2% overshoot and 40 cycles, each released by the comparator. Over the box x runs from 1.0% (ff, 1.08 V, 105 C) and 2.7% (tt, 1.08 V, 105 C) to 14.5% (run X4, doc/crossings.rst), so those two points stay below the window.
 - Fix: none yet for the box. The spread is the losses' own; it needs the losses flattened (the loads kept in saturation at 1.08 V and 105 C, which is also the open headroom row) or a boost that tracks them through a replica of the output stage. The 875 nA boost stays, and the box points are on the open list (startup-box).
 
 Fast attack against a wound-up integrator

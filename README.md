@@ -26,7 +26,7 @@ The core is a fully differential OTA-C quadrature oscillator. A peak detector an
 
 The amplitude loop is the second revision of the plan with the start of its third. The detector is AC-coupled to n2 and re-biased to vcm, so it reads the amplitude about vcm whatever the common mode and differential DC of n2, and both followers charge one hold capacitor. A replica follower on a tap 20 mV under vamp gives rep, and a release follower on a tap a further 31 mV down gives rel. gm1's CMFB sets n1's common mode and gm2's sets n2's; the ota_agc cells have no common-mode loop of their own.
 
-At enable the integrator is preset near its equilibrium steering and held, and a start boost of 875 nA in gm4's level shifter moves the steering toward gm4. The net negative conductance on n2 that this leaves, less the losses of both nodes, is the start conductance x: 9.6 to 10.7% of Gm1 at the three corners, so the envelope grows 35 to 40% a cycle. The first time pk reaches rel the release comparator removes the boost and the integrator takes over. No timer decides a normal start. A watchdog, about 540 us after the detector is ready at tt and 300 us at ff and 105 C, ends only a start that never reaches rel, and the startup bench fails any start that it ends. Until the bias is up, the supply is above about 0.97 V and n2's common mode has settled (a 6 us timer), the coupling nodes are held at vcm, pk is held low and the start latch is held set, so nothing can end the start early, also on a slow supply ramp with en high.
+At enable the integrator is preset near its equilibrium steering and held, and a start boost of 875 nA in gm4's level shifter moves the steering toward gm4. The net negative conductance on n2 that this leaves, less the losses of both nodes, is the start conductance x: 9.5 to 10.7% of Gm1 at the three corners, so the envelope grows 35 to 40% a cycle. The first time pk reaches rel the release comparator removes the boost and the integrator takes over. No timer decides a normal start. A watchdog, about 540 us after the detector is ready at tt and 300 us at ff and 105 C, ends only a start that never reaches rel, and the startup bench fails any start that it ends. Until the bias is up, the supply is above about 0.97 V and n2's common mode has settled (a 6 us timer), the coupling nodes are held at vcm, pk is held low and the start latch is held set, so nothing can end the start early, also on a slow supply ramp with en high.
 
 A fast attack bounds what the integrator cannot catch. While pk stands above att, a follower on vamp at four discharge units that sits about 10 mV above rep, a comparator closes a switch between two 267 kOhm resistors across n2. That is a damping of 15% of Gm1, more than any start conductance, so the envelope turns within a cycle, and it is a resistor, so it cannot stop the oscillation. pk rises about half as fast as the envelope's peak, so the attack acts near 20% overshoot. It stays off in the settled state of every mismatch sample (attack_trips row).
 
