@@ -280,7 +280,7 @@ Runs named here: run R is CI (`.ci/run`) on a clean clone of commit 565b939 with
      - blocker
      - The timeout became a watchdog at three times the slowest release or more, so the comparator alone ends a normal start. The boost was set from the model's start window (x from 4% up to 15%) to an x of 9.5 to 10.7% at the three corners. A fast attack (a switched 15% damping on n2 while pk stands above att) bounds what is left.
      - benches/start_x.sp (start_window row, and make crossings at the box), startup bench (startup_overshoot, startup_settle and startup_watchdog rows), make model-window
-     - Met at the three corners: every start case released by the comparator, settling in at most 41.5 cycles with at most 11.8% overshoot, and x at 10.6, 10.2 and 9.5% (run R, extracted). Not met over the box: x is 2.7% at tt and 1.0% at ff at 1.08 V and 105 C, below the window, after three recorded attempts on the boost (run X4, doc/failures.rst). The box's enable and ramp cases and the model's envelope record with the new start were not run. Open items startup-box and model-envelope.
+     - Met at the three corners: every start case released by the comparator, settling in at most 41.5 cycles with at most 11.8% overshoot, and x at 10.6, 10.2 and 9.5% (run R, extracted). Not met over the box: x is 2.7% at tt and 1.0% at ff at 1.08 V and 105 C, below the window, after three recorded attempts on the boost (run X4, doc/failures.rst). The box's enable and ramp cases miss at tt and ff at 1.08 V and 105 C (not settled, or never grown) and at ss at 1.32 V and -40 C (23.6% overshoot), run X4. The model's envelope record was not rerun with the new start. Open items startup-box and model-envelope.
    * - T3
      - The macro drew 8.9 to 15.8 uA with en low, through the preset diode and the integrator into the clear switches.
      - minor
