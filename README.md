@@ -136,6 +136,8 @@ make flow      # trim_ctrl through the OpenROAD flow at FLOW_HOME, which .ci/run
 .ci/run        # installs what is missing, then the test command below, then prints signoff/pending
 ```
 
+`make loop` on a fresh clone of commit 565b939 with an empty HOME drew the cells and ended on code 58, +0.21% and 253.7 mV after 11.4 minutes (exit 0); signoff sim runs the tt loop twice there, once for the rows at tt and once for the rows at 27 C and 1.2 V, which are the same conditions.
+
 The test command is `make check`. It builds the logic for Icarus and Verilator, draws the cells, measures LU.b and the wide-metal spacing rules on them (`make rules`), runs the pytest tests in `tests/`, and runs `signoff run` on every configuration in `signoff/`.
 
 ## Benches
