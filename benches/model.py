@@ -690,7 +690,7 @@ def wrdata(name, vectors):
     return f"set wr_vecnames\nset wr_singlescale\nwrdata {name} {' '.join(vectors)}"
 
 
-# The ready and timeout timers charge a capacitor with 25 nA, which an operating point does not
+# The ready timer (25 nA) and the watchdog (5 nA) charge a capacitor, which an operating point does not
 # settle reliably: at ss_cold and ff_hot the core's fell back to a transient start and left rdy
 # low. Both are held at the level they reach once charged.
 def timers(pd=None, agc=None, tag=""):

@@ -96,7 +96,7 @@ Every block simulation runs at the corner that signoff gives the bench, with the
 
 We took C and Gm from the assembled core rather than from separate cell benches because the loads of n2 move with the steering. The gm4 cells couple n2p to n2n through their Cgd, so C2 moves by 0.1 pF (1.1%) between all of ibagc in gm3 and all of it in gm4 at tt, which no single cell bench shows. The slicer is the exception. In an operating point its latch sits at the metastable point, where its input capacitance is negative (C1 came out 9 fF lower with it than without it at tt), while the running slicer adds 21 fF per side.
 
-The ready and timeout timers of the detector and the integrator charge a capacitor with 25 nA, and the operating-point benches hold them at the supply, the level they reach once charged. Without that the core's operating point at ss_cold converged only through ngspice's transient fallback, which left rdy low. The coupling switches then put the detector's 2 pF coupling caps on n2, C2 read 1.9 pF high and the model ran 9.2% slow. A bench whose first operating point still needs the fallback now fails. A point of a DC sweep may still need it, because every state of those blocks is then set by their inputs, and the fits judge the sweeps.
+The detector's ready timer (25 nA) and the integrator's watchdog (5 nA) each charge a capacitor, and the operating-point benches hold them at the supply, the level they reach once charged. Without that the core's operating point at ss_cold converged only through ngspice's transient fallback, which left rdy low. The coupling switches then put the detector's 2 pF coupling caps on n2, C2 read 1.9 pF high and the model ran 9.2% slow. A bench whose first operating point still needs the fallback now fails. A point of a DC sweep may still need it, because every state of those blocks is then set by their inputs, and the fits judge the sweeps.
 
 Two parameters are estimates, and the bench extracts neither:
 
