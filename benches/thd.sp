@@ -36,7 +36,7 @@ Ikick0 p0 n0 pulse(0 58u 30u 5n 5n 10n 1)
 .control
 set num_threads=1
 save v(p64) v(n64) v(p0) v(n0)
-tran 20n 170u
+tran 20n 150u
 set wr_vecnames
 set wr_singlescale
 wrdata thd.txt v(p64) v(n64) v(p0) v(n0)
