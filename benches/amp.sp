@@ -26,10 +26,6 @@ Clp outp 0 0.5p
 Cln outn 0 0.5p
 Ikick outp outn pulse(0 58u 30u 5n 5n 10n 1)
 
-* 2e-4 moved no sample by more than 0.04 mV from 1e-4. At 5e-4 one sample in 24 stopped on a
-* time step too small in the settled state.
-.options reltol=2e-4
-
 .control
 set num_threads=1
 save v(outp) v(outn) v(vcm) v(xdut.n1p) v(xdut.n1n) v(xdut.pk) v(xdut.rep) v(xdut.xagc.vctl) v(xdut.xatk.atkb) v(xdut.xagc.q)

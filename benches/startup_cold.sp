@@ -29,9 +29,6 @@ Ikick outp outn pulse(0 1u 1.012m 5n 5n 10n 1)
 Vtick tick 0 sin(0 1 700k 1m)
 Ctick tick 0 1p
 
-* 5e-4 stopped two of the twelve decks on a time step too small.
-.options reltol=2e-4
-
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.xagc.q) v(xdut.xagc.late)

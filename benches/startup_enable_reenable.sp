@@ -23,9 +23,6 @@ Cosc osc 0 20f
 Ikick1 outp outn pulse(0 1u 14u 5n 5n 10n 1)
 Ikick2 outp outn pulse(0 1u 274u 5n 5n 10n 1)
 
-* 5e-4 stopped two of the twelve decks on a time step too small.
-.options reltol=2e-4
-
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.xagc.q) v(xdut.xagc.late)

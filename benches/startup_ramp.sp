@@ -25,9 +25,6 @@ Ikick90 outp outn pulse(0 1u 90u 5n 5n 10n 1)
 Ikick100 outp outn pulse(0 1u 100u 5n 5n 10n 1)
 Ikick107 outp outn pulse(0 1u 107u 5n 5n 10n 1)
 
-* 5e-4 stopped two of the twelve decks on a time step too small.
-.options reltol=2e-4
-
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.xagc.q) v(xdut.xagc.late)
