@@ -102,23 +102,16 @@ XMr2p release hold rx vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.
 XMr1n release coutb rn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMr3n rn late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMr2n release hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* The cross-coupled devices are weak (about 8 uA NMOS and 2.5 uA PMOS at tt, against 165 uA in
-* the set and release devices), and q and qb carry 75 fF. With full-strength pairs the solver
-* settled the pair in its released state over one 5 ns step at the hold edge, with release
-* still low, and the start went unboosted. Now neither node can swing in a step, and q still
-* falls within about a nanosecond on release. qb follows some 50 ns later.
 * q = nor(release, qb)
 XMq1p qx release vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMq2p q qb qx vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMq2p q qb qx vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMq1n q release vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMq2n q qb vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMq2n q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * qb = nor(hold, q)
 XMb1p bx hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMb2p qb q bx vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMb2p qb q bx vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMb1n qb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMb2n qb q vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XCq q vdd cap_cmim w=7u l=7u   ; also comes up set with the supply
-XCqb qb vss cap_cmim w=7u l=7u
+XMb2n qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * WATCHDOG
 * late falls about 540 us after the detector is ready at tt, 300 us at ff and 105 C and 1.3 ms
