@@ -255,9 +255,9 @@ Findings met in the model and logic work
    * - N4
      - The model's start-up rings longer than the macro's after the release at tt and ff_hot.
      - minor
-     - None yet. The fitted gm4 compression explains about 1.3 mV of the 2 to 5 mV difference in the settled steering.
+     - Explained, not mended: with vctl held, the macro's envelope returns to its level with a 20 us time constant and the model's with 28 us, so the macro's core limits the amplitude 1.4 times more strongly and its AGC loop is better damped. The detector block and the model's detector agree on a step of the amplitude. Which part of the core carries the extra limiting is not traced (doc/model.rst, runs Z1 to Z3).
      - model bench (model_startup_cycles beside circuit_startup_cycles)
-     - Open: 44.3 against 32.0 cycles at tt, 52.1 against 29.9 at ff_hot, equal at ss_cold (run M1). Open item model-envelope.
+     - Open: 44.3 against 32.0 cycles at tt, 52.1 against 29.9 at ff_hot, equal at ss_cold (run M1); 37.0 against 26.7, 39.2 against 27.0 and 33.0 against 40.4 cycles with the third revision's start (run R). Open item model-envelope.
 
 
 Findings of the drawn core and the third revision
@@ -305,3 +305,9 @@ Runs named here: run R is CI (`.ci/run`) on a clean clone of commit 565b939 with
      - A measured table of each bench's CPU time in the README, and the whole run measured as user and system time. The unit-switch array and the second range are not built yet, so their share is not in it.
      - as T4
      - The table is in the README (section Bench times, run R); the measured total is over 180 CPU minutes (T4).
+   * - U1
+     - The start latch (two cross-coupled NOR gates) could settle in its released state in one solver step at the hold edge, with release low, so the start went unboosted and the integrator wound up. It was seen at reltol 1e-3 and again at 5e-4, never at 1e-4 or 2e-4.
+     - minor
+     - None kept. 75 fF on q and qb, then weak cross-coupled devices with and without them, each removed the flip in short decks, but the weak devices with the capacitors stopped six of 24 amp samples on a time step too small at 1e-4 in CI, and alone stopped one of those six. The full-strength pair stays, and the benches that cross the hold edge keep the tolerances of run R, where it was not seen (amp, startup and model at 1e-4, drift at 3e-4, thd and current at 5e-4).
+     - amp bench (attack_trips and the envelope's move over the window), startup bench
+     - Open: runs B2 to B4, S and S2 (doc/failures.rst, start latch released at the ready edge). CI run S3 runs the pair of run R.

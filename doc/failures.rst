@@ -298,7 +298,12 @@ Start latch released at the ready edge at reltol 1e-3
 
 - Seen: at reltol 1e-3 the start latch fell at the rising edge of rdy in the amp deck at tt and ff_hot, with release low and the comparator's output high. At 5e-4, 3e-4 and 1e-4 the same deck released only when pk reached rel.
 - Cause: the solver took a step across the fast edge of hold large enough to land the cross-coupled NOR latch in its other state. A capacitor of about 24 fF on q and qb did not change it.
-- Fix: amp, thd, current and drift run at reltol 5e-4, the loop at 2e-4 and the startup bench at 1e-4 (README, section Bench times).
+- First fix: amp, thd, current and drift ran at reltol 5e-4, the loop at 2e-4 and the startup bench at 1e-4.
+- Seen again: with amp at 5e-4, q fell at the ready edge in ss_cold sample 1 and tt sample 4 (runs B2 and B3). The boost never acted, the kick decayed, and the integrator wound up from the unpreset level. The amp and thd decks that stopped on a time step too small 8.8 to 10.9 us after the enable (runs B1 and B2, at the ready edge at tt and ff_hot) ran through in short decks once q and qb carried 75 fF, so those stops came from the same step.
+- Attempt 1: 75 fF on q and qb (run B3). ss_cold sample 1 held, but tt sample 4 still flipped in one 5.5 ns step, q from 1.2 to 0.04 V and qb from 0 to 1.15 V, with release, coutb and late unchanged.
+- Attempt 2: the four cross-coupled devices at 0.3u/4u (about 8 uA NMOS and 2.5 uA PMOS at tt, against 165 uA in the set and release devices), so that neither node can swing within a step. Short decks of the flipped samples held q high, with and without the 75 fF, and run B4 ran the 24 amp samples and the twelve startup decks at 2e-4 through on the weak devices alone.
+- Attempt 3: the weak devices with the 75 fF, in CI. At 2e-4 run S stopped one amp sample and the cold case at tt and ff_hot on a time step too small, and at 1e-4 run S2 stopped six of the 24 amp samples, three of them at the ready edge. Short decks of tt sample 4 of run S2 ran through with the weak devices alone, with the full-strength pair alone and with the full-strength pair and the 75 fF, and stopped only with the weak devices and the 75 fF together. The weak devices alone, rerun on run S2's six stopped samples, stopped one of them (tt sample 2, 32 us after the enable).
+- Taken back: the latch is the full-strength pair of run R again, whose decks at 1e-4 ran through in run R and run again unchanged in CI. The flip was not seen at 1e-4 and 2e-4. It is a step of the solver across a bistable pair rather than a fault of the circuit (the set and release paths are as designed), and it stays open (design review, U1).
 
 Fast attack threshold against the envelope
 ------------------------------------------
@@ -314,3 +319,7 @@ Settled run stopped on a time step too small
 - Cause: the attack comparator's load diode sat on the pk side. While the amplitude is settled pk stands about 10 mV under att, so that side of the pair carries almost none of the tail, and the diode's gate was held only by subthreshold current. The same deck without the attack ran to the end.
 - Attempt 1: itl4=100 in the amp sample, which stopped at the same time point.
 - Fix: the diode moved to the att side, which carries the tail while the amplitude is settled, with an inverter after the second stage. Both runs then ran to the end. The cold case at ff_hot still stopped on a time step too small at vcm 26 us after its edge (a short run of the startup bench); with rshunt=1e12 in the configuration's options, 1 TOhm from every node to ground and at most 1.3 pA, it ran through, 28.0 cycles and 1.4% overshoot, and so did the cold case at tt (26.6 cycles and 8.9% without rshunt, 27.4 and 9.4% with it and the old comparator).
+- Seen again: at reltol 5e-4, and at 2e-4 with a 100 ns step limit, amp samples stopped the same way in the settled state, 65 to 120 us after the enable (tt sample 3 and ff_hot sample 7 in runs B1 to B3), and the loop stopped 345 us in at ff_hot with KLU and trtol 7 ("cause unrecorded", run B3). In ff_hot sample 7 the attack comparator's output was moving at the stop, although the attack did not switch. A 2 pF capacitor on vcm (run B2) did not prevent these stops, and the loop deck ran past the same point without KLU.
+- Seen again in CI run S, with amp and startup at 2e-4 on the weak start latch: amp tt sample 7 stopped 26.6 us after the enable, while the envelope was still growing and nothing switched, and the cold case stopped in its settled state at tt and ff_hot, 145 and 85 us after its enable edge.
+- Cause, as far as it was traced: with ngspice's debug output on and noopiter, five stopped decks of runs B1 to B3 (at the ready edge and in the settled state) stopped again at the same time points, and each printed one Newton iterate in which every r3_cmc resistor's terminal voltages exceeded the model's vmax, and then NaN at every node. ngspice does not recover from the NaN at any smaller step, so the step shrinks to 1e-19 s and the node it names (vcm) is only the first one it checks. Which device's iterate diverges first is not known. Run S's amp sample ran through with noopiter, which moved its operating point slightly.
+- Not mended: amp and the startup bench went back to reltol 1e-4, drift stays at 3e-4, and KLU is not used. thd and current keep 5e-4, at which their runs R, B3, B4 and S ran through.

@@ -188,6 +188,14 @@ The amplitude agrees within 1.4% at every corner, because pk settles at rep in b
 - Part of that is the tanh form of the gm4 compression, which overstates it at 1 to 2 uA per cell (0.987 against 0.993 at 1 uA and 250 mV, tt). A driven transient of the core at tt, at the steering share 0.37, gave 0.19 uS more conductance on n2 at 254 mV than its AC, where the model gives 0.26 uS. The difference of 0.07 uS is worth about 1.3 mV of vctl, so most of the 4.8 mV is not explained.
 - At ff_hot the macro's vctl hardly moves after the release, so the core's own compression does most of the limiting there. With less of it the model's integrator must do the limiting, and the loop rings.
 
+Runs Z1 to Z3 then traced the ringing at tt. They are scratch decks outside the project, not kept: the model deck of run R's model bench, and the macro with the amp bench's stimulus and cells.
+
+- Run Z2 held vctl by a switch at its value at 150 us and kicked n2 at 150.25 us, in the macro (the amplitude fell by 18 mV) and in the model (4 mV). With vctl held, the envelope returns to its own level with a time constant of about 20 us in the macro and 28 us in the model. That return is the core's own amplitude limiting, which acts in the AGC loop as a proportional path beside the integrator, and it is 1.4 times stronger in the macro. With the loop closed, the same kicks ring with a period of 36 us in the macro and 39 to 42 us in the model, and each excursion is 0.45 of the one before in the macro against 0.65 in the model.
+- Run Z1 ran the model with each envelope parameter at 0.7 and 1.3 times its value. The ringing follows the core's compression (v_compress4, gm_exponent, gm_agc), the losses and the integrator's filter (c_int, r_zero, i_int, v_int) strongly, and gm1's and gm2's compression (ota_k3, ota_k5) and i_steer not at all.
+- Run Z3 drove the detector block and the model's detector equations with a step of the amplitude from 250 to 200 mV and back. pk fell by 17.5 mV in both, and in both 69% of the step was left 4 us after it and 40% after 8 us, so the detector is not the cause.
+
+So the model rings longer because its core limits the amplitude less than the macro's does, and its integrator takes more of the limiting. Which part of the core carries the extra limiting (the ota_agc cells beyond their tanh, the output stages of gm1 and gm2, or the detector's load on n2) is not traced, and the model is not mended.
+
 The fast attack and the watchdog left the bench's figures unchanged. Runs M2 and M3 are `signoff sim signoff/maaratone.toml model --corner tt -j 2` on commit 7dabf41, before both were added, and on commit 6d01863, with both added and g_attack = 0 in the bench's card. Every printed figure other than cpu_s is equal in the two runs (57 figures), and those in the table above agree with run M1's at tt to the digits shown.
 
 Records
@@ -258,7 +266,7 @@ Start-up envelope (`make model-envelope`)
 
 The block simulations run at tt process at each of 1.08, 1.2 and 1.32 V and -40, 27 and 105 C, one run folder each under build/model/envelope, and the model runs the bench's stimulus at code 64 with that point's parameters.
 
-Run E1: `make model-envelope` on the working tree of this document, 3.9 minutes with two simulations at a time. It ran with the start timeout of 110 us after ready, which the watchdog has since replaced, so the release at 1.08 V and 105 C below is the timeout's. Frequency and amplitude are taken over the last 16 periods of 300 us. Settling and overshoot count from the enable edge with the 5% band of the startup bench, and the release is the fall of q.
+Run E2: `make model-envelope` on commit 6fe85c7, the third revision's start (the watchdog in place of the timeout, the 875 nA boost and the fast attack), 4.3 minutes with two simulations at a time. Frequency and amplitude are taken over the last 16 periods of 300 us. Settling and overshoot count from the enable edge with the 5% band of the startup bench, and the release is the fall of q, which the comparator caused at every point.
 
 .. list-table::
    :header-rows: 1
@@ -272,75 +280,75 @@ Run E1: `make model-envelope` on the working tree of this document, 3.9 minutes 
      - Release (us)
    * - 1.08 V
      - -40 C
-     - 498.06
+     - 498.05
      - 252.0
-     - 51.3
-     - 7.3%
-     - 61.4
+     - 29.9
+     - 3.0%
+     - 47.3
    * - 1.08 V
      - 27 C
      - 487.71
-     - 252.2
-     - 85.2
-     - 15.4%
-     - 82.1
+     - 251.5
+     - 63.1
+     - 12.6%
+     - 56.5
    * - 1.08 V
      - 105 C
-     - 476.73
-     - 257.3
-     - not settled in 300 us
-     - 111%
-     - 118.3
+     - 476.32
+     - 246.8
+     - 79.4
+     - 28.6%
+     - 93.0
    * - 1.2 V
      - -40 C
-     - 500.27
+     - 500.26
      - 252.3
-     - 47.1
-     - 15.8%
-     - 45.2
+     - 34.8
+     - 11.9%
+     - 38.1
    * - 1.2 V
      - 27 C
-     - 490.01
+     - 490.00
      - 252.6
-     - 44.3
-     - 9.7%
-     - 52.0
+     - 37.0
+     - 6.7%
+     - 42.1
    * - 1.2 V
      - 105 C
-     - 479.24
-     - 246.3
-     - 71.7
-     - 17.0%
-     - 69.3
+     - 479.23
+     - 246.1
+     - 53.4
+     - 14.2%
+     - 51.0
    * - 1.32 V
      - -40 C
-     - 501.89
+     - 501.88
      - 252.4
-     - 43.9
-     - 23.6%
-     - 40.0
+     - 31.8
+     - 21.4%
+     - 34.5
    * - 1.32 V
      - 27 C
      - 491.55
      - 252.9
-     - 48.0
-     - 19.6%
-     - 44.6
+     - 30.1
+     - 17.7%
+     - 37.6
    * - 1.32 V
      - 105 C
-     - 481.20
-     - 246.9
-     - 40.6
-     - 7.6%
-     - 54.3
+     - 481.19
+     - 246.8
+     - 28.5
+     - 4.1%
+     - 43.5
 
-The amplitude stays within 246 and 258 mV at every point. The start-up is the model's, with the caveat of the Bench section that its AGC loop rings longer than the macro's at tt. Read that way, the record shows:
+The amplitude stays within 246 and 253 mV at every point. The start-up is the model's, and the model rings longer than the macro (section Bench), so its overshoot and settling overstate the macro's. Read that way, the record shows:
 
-- At 1.08 V and 105 C the growth is about 1.6% a cycle, the envelope reaches only 12 mV by 116 us, and the start ends by the timeout at 118 us, not at rel. The integrator then takes over far from its balance, the envelope overshoots to 532 mV and keeps hunting between about 80 and 360 mV to the end of the record. The settling figure fails there, and so does the overshoot.
-- Overshoot passes 20% at 1.32 V and -40 C (23.6%), and settling grows to 85 cycles at 1.08 V and 27 C, where the start is slow (release at 82 us).
+- Every point settles, in at most 79.4 cycles (1.08 V and 105 C), and the comparator ends every start. Run E1, with the 110 us timeout, hunted at that point to the end of its record.
+- Overshoot passes 20% at 1.08 V and 105 C (28.6%) and at 1.32 V and -40 C (21.4%). The macro's own start cases miss at the same two supply and temperature points in run X4 (tt and ff at 1.08 V and 105 C, ss at 1.32 V and -40 C, doc/crossings.rst). At 1.08 V and 105 C the start is slow (release at 93 us), because the start conductance is below the window there.
 - With the code held at 64, the frequency moves from +2.1% at -40 C to -2.2% at 105 C about its 27 C value at 1.2 V, and by 0.3 to 0.4% over the supply.
 
-The macro was run once at the worst point, tt at 1.08 V and 105 C, with the bench's macro deck over 300 us under a header from the kit (not kept). It also starts slowly: the envelope stays between 3 and 5 mV until about 95 us and the start ends by the timeout. It then overshoots by 24.2% and settles smoothly, in 90.4 cycles, at 238.9 mV and 473.06 kHz. So the slow start and the late release are the circuit's, and its overshoot there is outside the 20% of the startup row, although the point is not one of the locked corners. The model's hunting after the release is the model's own, in line with the longer ringing that the bench shows. Its frequency there is 0.78% above the macro's, with its amplitude still moving.
+Run E1 was the same record with the second revision's start, on an earlier tree. It settled at every point but 1.08 V and 105 C (not settled in 300 us, 111% overshoot), and overshot by 15.4 to 23.6% at five other points.
 
 Files: doc/model/envelope.csv (frequency, amplitude, settling, overshoot and release time per point), doc/model/envelope_traces.csv (the amplitude of every period against time per point), doc/model/envelope_params.csv (every extracted parameter per point).
 
