@@ -48,11 +48,11 @@ Bdone donen 0 V=v(donev)/{vdd}
 Rdly donen dly 3.2meg
 Cdly dly 0 10p
 
+* A looser tolerance than 2e-4 moved the trimmed code by one at tt.
+.options reltol=2e-4
+
 .control
 set num_threads=1
-* ngspice drops trtol from 7 to 1 for a deck with XSPICE parts, which took 40% more time
-* points than the analog benches need. Back at 7 the trimmed frequency moved 0.06 to 0.08%.
-set xtrtol=7
 save v(outp) v(outn) v(donev) v(failv) v(codev) v(dly)
 stop when v(dly) > 0.632
 tran 40n 900u
