@@ -257,7 +257,7 @@ Findings met in the model and logic work
      - minor
      - Explained, not mended: with vctl held, the macro's envelope returns to its level with a 20 us time constant and the model's with 28 us, so the macro's core limits the amplitude 1.4 times more strongly and its AGC loop is better damped. The detector block and the model's detector agree on a step of the amplitude. Which part of the core carries the extra limiting is not traced (doc/model.rst, runs Z1 to Z3).
      - model bench (model_startup_cycles beside circuit_startup_cycles)
-     - Open: 44.3 against 32.0 cycles at tt, 52.1 against 29.9 at ff_hot, equal at ss_cold (run M1); 37.0 against 26.7, 39.2 against 27.0 and 33.0 against 40.4 cycles with the third revision's start (run R). Open item model-envelope.
+     - Open: 44.3 against 32.0 cycles at tt, 52.1 against 29.9 at ff_hot, equal at ss_cold (run M1); 37.0 against 26.7, 39.2 against 27.0 and 33.0 against 40.4 cycles with the third revision's start (run R). Open item review-N4.
 
 
 Findings of the drawn core and the third revision
@@ -280,7 +280,7 @@ Runs named here: run R is CI (`.ci/run`) on a clean clone of commit 565b939 with
      - blocker
      - The timeout became a watchdog at three times the slowest release or more, so the comparator alone ends a normal start. The boost was set from the model's start window (x from 4% up to 15%) to an x of 9.5 to 10.7% at the three corners. A fast attack (a switched 15% damping on n2 while pk stands above att) bounds what is left.
      - benches/start_x.sp (start_window row, and make crossings at the box), startup bench (startup_overshoot, startup_settle and startup_watchdog rows), make model-window
-     - Met at the three corners: every start case released by the comparator, settling in at most 41.5 cycles with at most 11.8% overshoot, and x at 10.6, 10.2 and 9.5% (run R, extracted). Not met over the box: x is 2.7% at tt and 1.0% at ff at 1.08 V and 105 C, below the window, after three recorded attempts on the boost (run X4, doc/failures.rst). The box's enable and ramp cases miss at tt and ff at 1.08 V and 105 C (not settled, or never grown) and at ss at 1.32 V and -40 C (23.6% overshoot), run X4. The model's envelope record was not rerun with the new start. Open items startup-box and model-envelope.
+     - Met at the three corners: every start case released by the comparator, settling in at most 41.5 cycles with at most 11.8% overshoot, and x at 10.6, 10.2 and 9.5% (run R, extracted). Not met over the box: x is 2.7% at tt and 1.0% at ff at 1.08 V and 105 C, below the window, after three recorded attempts on the boost (run X4, doc/failures.rst). The box's enable and ramp cases miss at tt and ff at 1.08 V and 105 C (not settled, or never grown) and at ss at 1.32 V and -40 C (23.6% overshoot), run X4. The model's envelope record with the new start (run E2, doc/model.rst) settles at every point and shows overshoot over 20% at the same two points. Open item startup-box.
    * - T3
      - The macro drew 8.9 to 15.8 uA with en low, through the preset diode and the integrator into the clear switches.
      - minor

@@ -322,4 +322,5 @@ Settled run stopped on a time step too small
 - Seen again: at reltol 5e-4, and at 2e-4 with a 100 ns step limit, amp samples stopped the same way in the settled state, 65 to 120 us after the enable (tt sample 3 and ff_hot sample 7 in runs B1 to B3), and the loop stopped 345 us in at ff_hot with KLU and trtol 7 ("cause unrecorded", run B3). In ff_hot sample 7 the attack comparator's output was moving at the stop, although the attack did not switch. A 2 pF capacitor on vcm (run B2) did not prevent these stops, and the loop deck ran past the same point without KLU.
 - Seen again in CI run S, with amp and startup at 2e-4 on the weak start latch: amp tt sample 7 stopped 26.6 us after the enable, while the envelope was still growing and nothing switched, and the cold case stopped in its settled state at tt and ff_hot, 145 and 85 us after its enable edge.
 - Cause, as far as it was traced: with ngspice's debug output on and noopiter, five stopped decks of runs B1 to B3 (at the ready edge and in the settled state) stopped again at the same time points, and each printed one Newton iterate in which every r3_cmc resistor's terminal voltages exceeded the model's vmax, and then NaN at every node. ngspice does not recover from the NaN at any smaller step, so the step shrinks to 1e-19 s and the node it names (vcm) is only the first one it checks. Which device's iterate diverges first is not known. Run S's amp sample ran through with noopiter, which moved its operating point slightly.
-- Not mended: amp and the startup bench went back to reltol 1e-4, drift stays at 3e-4, and KLU is not used. thd and current keep 5e-4, at which their runs R, B3, B4 and S ran through.
+- Seen again in CI run S3, with the loop at trtol 7 and reltol 1e-4 on the start latch of run R: the loop at tt stopped 53 us in, with the cause unrecorded, while a loop run of the same settings at tt on the working tree had run through to code 58 (+0.136%), and the five loop runs of CI runs S and S2, on the weak start latch, had too.
+- Not mended: amp and the startup bench went back to reltol 1e-4, the loop to 2e-4 with XSPICE's trtol of 1, drift stays at 3e-4, and KLU is not used. thd and current keep 5e-4, at which their runs R, B3, B4 and S ran through. Every deck of CI then ran as in run R, except thd, which stops at 150 us instead of 170 us on the same time points.
