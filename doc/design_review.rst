@@ -263,7 +263,7 @@ Findings met in the model and logic work
 Findings of the drawn core and the third revision
 -------------------------------------------------
 
-Runs named here: run R is CI (`.ci/run`) on a clean clone of commit 565b939 with an empty HOME, exit 0 after 36.2 minutes; run P is `signoff run signoff/maaratone.toml` of an earlier tree of this revision (README, section Results); run X4 is the start conductance over the box (doc/crossings.rst); runs W1 and Y are the model's start window (doc/model.rst) and the tolerance comparisons (README, section Benches); runs I0 to I6 are the idle-current runs (doc/failures.rst, supply current with en low).
+Runs named here: run R is CI (`.ci/run`) on a clean clone of commit 565b939 with an empty HOME, exit 0 after 36.2 minutes; run P is `signoff run signoff/maaratone.toml` of an earlier tree of this revision (README, section Results); run X4 is the start conductance over the box (doc/crossings.rst); runs W1 and Y are the model's start window (doc/model.rst) and the tolerance comparisons (README, section Benches); runs I0 to I6 are the idle-current runs (doc/failures.rst, supply current with en low). Runs S to S4 are later CI runs: S, S2 and S3 stopped on a time step too small with looser settings, and S4, on commit ba92d2e, repeats run R's decks but for thd's shorter span (README, section Benches). Runs B1 to B4 are the numerics trials (README, section Benches), runs Z1 to Z3 trace the model's ringing and run E2 is the model's envelope record (doc/model.rst).
 
 .. list-table::
    :header-rows: 1
@@ -292,7 +292,7 @@ Runs named here: run R is CI (`.ci/run`) on a clean clone of commit 565b939 with
      - major
      - The tolerance per bench (runs Y), spans cut to what settling needs (amp, thd, current and drift kicked to the amplitude after ready, start windows of 160 us), the re-enable case in the enable case's deck, and the r7_trim_leak bench given a row.
      - .ci/run under a timer of user and system time, README section Bench times
-     - Not met: 245.9 CPU minutes and 36.2 minutes (run R), against 334 and 48.6 in run K. Open item ci-time.
+     - Not met: 245.9 CPU minutes and 36.2 minutes (run R) and 260.2 and 39.7 on the same decks (run S4), against 334 and 48.6 in run K. The looser settings of runs B1 to B4 and CI runs S to S3 stopped decks on a time step too small and were taken back, so three attempts are recorded (README, section Benches). Open item ci-time.
    * - S3
      - A fast attack that dumps charge on the integrator swings the steering fully to gm3 and kills the oscillation.
      - major
@@ -304,7 +304,7 @@ Runs named here: run R is CI (`.ci/run`) on a clean clone of commit 565b939 with
      - major
      - A measured table of each bench's CPU time in the README, and the whole run measured as user and system time. The unit-switch array and the second range are not built yet, so their share is not in it.
      - as T4
-     - The table is in the README (section Bench times, run R); the measured total is over 180 CPU minutes (T4).
+     - The table is in the README (section Bench times, run S4); the measured total is over 180 CPU minutes (T4).
    * - U1
      - The start latch (two cross-coupled NOR gates) could settle in its released state in one solver step at the hold edge, with release low, so the start went unboosted and the integrator wound up. It was seen at reltol 1e-3 and again at 5e-4, never at 1e-4 or 2e-4.
      - minor

@@ -32,7 +32,7 @@ A fast attack bounds what the integrator cannot catch. While pk stands above att
 
 ## Results
 
-The figures come from run R, `.ci/run` on a clean clone of commit 565b939 with an empty HOME, unless a row says otherwise. ota, ota_agc and trim_array are drawn and simulated back-annotated (extracted, section Drawn cells); the detector, integrator, bias, slicer and attack are schematic with estimated wire loads. The corners are tt (27 C, 1.2 V), ss_cold (ss, wcs passives, -40 C, 1.08 V) and ff_hot (ff, bcs passives, 105 C, 1.32 V). The start-up cases are in the order enable, ramp, re-enable, en falling in growth, enable after 1 ms.
+The figures come from run R, `.ci/run` on a clean clone of commit 565b939 with an empty HOME, unless a row says otherwise. Run S4, the same CI on commit ba92d2e, ran the same decks but for thd's span and gave every figure of run R again, THD within 0.08 dB of it (the THD row is run S4's). ota, ota_agc and trim_array are drawn and simulated back-annotated (extracted, section Drawn cells); the detector, integrator, bias, slicer and attack are schematic with estimated wire loads. The corners are tt (27 C, 1.2 V), ss_cold (ss, wcs passives, -40 C, 1.08 V) and ff_hot (ff, bcs passives, 105 C, 1.32 V). The start-up cases are in the order enable, ramp, re-enable, en falling in growth, enable after 1 ms.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -41,7 +41,7 @@ The figures come from run R, `.ci/run` on a clean clone of commit 565b939 with a
 | freq_trimmed: at 27 C and 1.2 V | ±1% | (function_typical) | +0.21% (code 27) | -0.11% (code 100) | met, extracted |
 | drift with the code held, 1.08 V at -40 and 105 C, 1.32 V at -40 and 105 C | ±4% | +1.6, -3.3, +2.4, -2.0% | +1.3, -2.5, +2.2, -1.1% | +1.9, -3.9, +2.7, -2.5% | met, extracted (stretch ±2% missed) |
 | amplitude, 8 mismatch samples | 225 to 275 mV | 249.8 to 260.3 mV | 248.5 to 258.5 mV | 242.1 to 253.3 mV | met, extracted |
-| THD at codes 64 and 0 | -35 dBc | -56.2, -57.2 dBc | -50.4, -51.2 dBc | -48.6, -49.2 dBc | met, extracted (stretch -45 dBc also met) |
+| THD at codes 64 and 0 | -35 dBc | -56.2, -57.3 dBc | -50.4, -51.3 dBc | -48.6, -49.2 dBc | met, extracted, run S4 (stretch -45 dBc also met) |
 | startup_settle, five cases | 100 cycles | 26.7, 30.3, 34.2, 26.4, 28.6 | 40.4, 32.7, 41.4, 41.4, 41.5 | 26.9, 20.2, 24.8, 25.3, 28.0 | met, extracted |
 | startup_overshoot, the same cases | 20% | 8.8, 11.8, 11.2, 9.9, 9.0% | 0.3, 3.7, 3.1, 2.2, 2.4% | 1.1, 0.5, 0.6, 0.9, 1.4% | met, extracted |
 | supply current | 200 uA | 141.1 uA | | | met, extracted |
@@ -65,7 +65,7 @@ Rows of the project's own:
 | r1_detector (R1), at -40, 27 and 105 C | ±4.4% | +0.6, +0.5, -0.7% | +0.1, 0.0, -1.3% | +1.3, +1.3, +0.2% | met |
 | r2_offset (R2), r1_detector's dc_shift_pct at the three temperatures | ±0.5% | 0% | 0% | 0% | met |
 
-Run R took 36.2 minutes and 245.9 CPU minutes (user and system time of the whole `.ci/run`, section Bench times), and exited 0 with SIGNOFF OPEN for signoff/maaratone.toml, whose failures (idle_current and headroom) are both on signoff/pending, its three faults caught, and SIGNOFF PASS for signoff/ota.toml with its fault caught, signoff/ota_agc.toml and signoff/trim_array.toml. Run Q, the same CI on the tree before the amp bench and the model's macro went back to reltol 1e-4, was stopped after signoff/maaratone.toml reported three amp samples and the model's macro at ss_cold stopped on a time step too small at 5e-4. Run P is `signoff run signoff/maaratone.toml` of the tree with the 875 nA boost, before the attack comparator was turned round (doc/failures.rst). Runs H, J and K are the CI runs of the second revision (doc/design_review.rst).
+Run R took 36.2 minutes and 245.9 CPU minutes (user and system time of the whole `.ci/run`), and run S4 39.7 minutes and 260.2 CPU minutes (section Bench times). Both exited 0 with SIGNOFF OPEN for signoff/maaratone.toml, whose failures (idle_current and headroom) are both on signoff/pending, its three faults caught, and SIGNOFF PASS for signoff/ota.toml with its fault caught, signoff/ota_agc.toml and signoff/trim_array.toml. CI runs S, S2 and S3 stopped on a time step too small with looser settings and were not landed (section Benches). Run Q, the same CI on the tree before the amp bench and the model's macro went back to reltol 1e-4, was stopped after signoff/maaratone.toml reported three amp samples and the model's macro at ss_cold stopped on a time step too small at 5e-4. Run P is `signoff run signoff/maaratone.toml` of the tree with the 875 nA boost, before the attack comparator was turned round (doc/failures.rst). Runs H, J and K are the CI runs of the second revision (doc/design_review.rst).
 
 The datasheet (doc/datasheet.rst) gives the same figures with minimum, typical and maximum, the curves and the rows not met. The model's start window is run W1 (doc/model.rst).
 
@@ -163,23 +163,23 @@ Runs Y are `signoff sim signoff/maaratone.toml BENCH` of commit 7dabf41, the sec
 
 ## Bench times
 
-Minutes of each bench in CI run R, from the first to the last file of each run folder, with every bench sharing the 8 cores. startup and drift run two simulations at a time, so their CPU time is up to twice their minutes. The whole run's CPU time below is the measured one.
+Minutes of each bench in CI run S4, from the first to the last file of each run folder, with every bench sharing the 8 cores. startup and drift run two simulations at a time, so their CPU time is up to twice their minutes. The whole run's CPU time below is the measured one.
 
 | Bench | Runs | Minutes in all | Longest run | Tolerance |
 | --- | --- | --- | --- | --- |
-| loop (tt, ss_cold, ff_hot, and ss_cold and ff_hot at 27 C, 1.2 V) | 5 | 68.5 | 13.9 | 2e-4 |
-| amp (8 samples at 3 corners, 170 us) | 24 | 54.2 | 3.2 | 1e-4 |
-| thd (two macros, 170 us) | 3 | 29.1 | 10.3 | 5e-4 |
-| startup (five cases in four decks, two at a time) | 3 | 27.4 | 10.7 | 1e-4 |
-| drift (trimmed code, reference and four box points, two at a time, 130 us) | 3 | 22.1 | 8.3 | 3e-4 |
-| model (block decks, model and macro at code 64) | 3 | 8.7 | 3.4 | 1e-4 |
-| logic (16 cases around the model, reset test) | 1 | 6.5 | 6.5 | |
-| r1_detector (also gives r2_offset) | 3 | 5.2 | 1.8 | 1e-4 |
-| flow | 1 | 2.8 | 2.8 | |
-| current | 1 | 1.9 | 1.9 | 5e-4 |
-| start_x, idle, r3_reach, r5_headroom, r7_trim_leak, bias, cmfb | 21 | 1.7 | 0.2 | 1e-4 |
+| loop (tt, ss_cold, ff_hot, and ss_cold and ff_hot at 27 C, 1.2 V) | 5 | 67.4 | 13.6 | 2e-4 |
+| amp (8 samples at 3 corners, 170 us) | 24 | 55.3 | 3.7 | 1e-4 |
+| thd (two macros, 150 us) | 3 | 32.1 | 11.6 | 5e-4 |
+| startup (five cases in four decks, two at a time) | 3 | 32.4 | 12.2 | 1e-4 |
+| drift (trimmed code, reference and four box points, two at a time, 130 us) | 3 | 22.4 | 8.2 | 3e-4 |
+| model (block decks, model and macro at code 64) | 3 | 10.3 | 4.1 | 1e-4 |
+| logic (16 cases around the model, reset test) | 1 | 7.4 | 7.4 |  |
+| r1_detector (also gives r2_offset) | 3 | 5.4 | 1.9 | 1e-4 |
+| flow | 1 | 3.3 | 3.3 |  |
+| current | 1 | 2.4 | 2.4 | 5e-4 |
+| start_x, idle, r3_reach, r5_headroom, r7_trim_leak, bias, cmfb | 21 | 2.1 | 0.3 | 1e-4 |
 
-signoff/maaratone.toml's benches took 29.5 minutes and its three faults 5.5 minutes; the drawn cells' configurations, the layout, the logic builds and the pytest tests took the rest. The whole run R took 36.2 minutes and 245.9 CPU minutes (user and system time), against 48.6 minutes and 334 CPU minutes for run K. That is still over the 180 CPU minutes that a 2-core CI machine allows within its 120 minutes and over 25 minutes on 8 cores, and the item stands in signoff/pending (ci-time). The loop's runs and the 24 amp runs are most of what is left.
+signoff/maaratone.toml's benches took 31.4 minutes and its three faults 7.0 minutes; the drawn cells' configurations, the layout, the logic builds and the pytest tests took the rest. The whole run S4 (commit ba92d2e) took 39.7 minutes and 260.2 CPU minutes (user and system time), against 36.2 minutes and 245.9 CPU minutes in run R, whose decks it repeats but for thd's shorter span. The same decks measured 14 CPU minutes more in run S4 than in run R, so the figure moves by about 6% with what else the machine runs. It is over the 180 CPU minutes that a 2-core CI machine allows within its 120 minutes and over 25 minutes on 8 cores, and the item stands in signoff/pending (ci-time) after three recorded attempts: the tolerance per bench and the shorter spans of run R, the looser settings of runs B1 to B4, and CI runs S to S3 (section Benches, doc/failures.rst). Each loosening that would have cut the loop or the amp runs, which are half of the time, stopped some deck on a time step too small. The loop's slowest run took 13.6 minutes on the shared cores, against 12.
 
 ## Open items
 
