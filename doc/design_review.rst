@@ -286,7 +286,7 @@ Runs named here: run R is CI (`.ci/run`) on a clean clone of commit 565b939 with
      - minor
      - The vset diode opened at its source, vset, the integrator's tail node and pk held low, d1 lifted and the detector's followers opened at their drains, each by an en-gated switch.
      - benches/idle.sp (idle_current row)
-     - Met at tt (0.10 uA) and ss_cold (0.004 uA), not at ff_hot (3.37 uA, run R), where leakage of off devices is left, 2.2 uA of it in the drawn ota and ota_agc cells and the trim arrays (doc/failures.rst). Open item maaratone:spec:idle_current.
+     - Met at tt (0.10 uA) and ss_cold (0.004 uA), not at ff_hot (3.37 uA, runs R and S4), where leakage of off devices is left. Series switches in every path above 50 nA, with ota, ota_agc and trim_array redrawn, reached 1.17 uA, but CI of that tree (run S5) stopped four amp samples on a time step too small, so it was not merged; grounding n1 as well reached 0.93 uA and slowed the start (doc/failures.rst). Three attempts recorded. Open item maaratone:spec:idle_current.
    * - T4
      - CI took 335 CPU-minutes on a clean clone, more than a 2-core machine gives in 120 minutes.
      - major

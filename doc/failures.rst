@@ -233,6 +233,9 @@ The entry:
 - Cause: the device currents of run I0's transients (its decks with every device current saved) showed three paths through devices that are on. The vset diode fed the clear switches on vctl and vz through the preset switches (4.2 uA at tt, 9.3 uA at ff_hot). With pk and rep above threshold, the integrator's pair carried 1.8 uA at tt from the load diode d1 into vctl, and XMl2 copied it. The detector's followers, with their gates at vcm, fed the reset stack on pk (1.1 uA).
 - Fix: a PMOS switch on enb opens the vset diode at its source (XMpds) and vset is grounded (XMpdg). At the source the switch has the whole supply as drive and drops 0.1 to 0.3 mV with en high. An NMOS switch at the drain first left the node between it and the diode free wherever vset was pulled above its diode level, and the model bench's release deck then needed the transient fallback at ss_cold. d1 is lifted (XMpdl) and the integrator's tail node tx is grounded (XMpdx), because with d1 lifted and tx free the operating point at ss_cold needed the transient fallback. A PMOS switch on enb opens the followers' drains (XMfsw in peak_detector), so the reset holds pk at vss and the integrator's pair stays off. The idle bench then gives 0.102 uA at tt, 0.004 uA at ss_cold and 3.34 uA at ff_hot (run I1), with no transient-op fallback at any corner, and the same within 0.05 uA for 8 mismatch samples at each corner (a copy of the configuration with samples = 8 on the row).
 - Left open: what remains is leakage of off devices, and at ff_hot it stays above the 1 uA of the idle_current row. 2.2 uA of it is in the drawn cells. The power-down switches of ota and ota_agc hold tcm, pr, pra and prb at vdd, and the L = 4u mirror devices below them leak about 60 nA per square at ff_hot (1.7 uA in all). The trim arrays' off switches leak 0.44 uA at code 64, as much as with en high. Closing it needs series switches in those legs and a redraw of ota and ota_agc.
+- Attempt 2: series switches on en in every leakage path above about 50 nA at ff_hot: the lifted tcm and pr legs of ota and the pra and prb legs of ota_agc (4u/0.13u NMOS, redrawn, both configurations SIGNOFF PASS), the trim arrays' mid-node pull-ups (from a PMOS supply switch, with a new enb port, redrawn), the integrator's XMi2 and XMf4 drains, the bias cell's XMC2 leg and the slicer's tail and no-bias detector. The idle bench then gave 0.050 uA at tt, 0.0039 uA at ss_cold and 1.17 uA at ff_hot, 1.16 to 1.19 uA over 8 mismatch samples, with amp_mv at tt within 0.01 mV. Left at ff_hot: 280 nA through gm2's inputs into the lifted n1, about 250 nA of small integrator paths, 156 nA in the trim arrays, 147 nA in the new switches themselves and 145 nA of PMOS loads into the grounded n2. The switches drop up to 11 mV with en high, and the start-up cases at ss_cold moved by up to 5.6 cycles and 3.3 points of overshoot, inside the rows (runs I7 to I12, `signoff sim` on the tree of commit 9f486f0, branch wip-idle2).
+- Attempt 3: n1 grounded with en low as well, as n2 is, gave 0.93 uA at ff_hot. The core then starts from n1 at 0 V, and the enable case at tt took 34.7 cycles against 26.7 and the interrupt case 33.9 against 26.4; with n1 lifted and the rest kept it took 27.4. Taken back.
+- Not merged: CI on a clean clone of attempt 2 merged with this tree (run S5) stopped four of the eight amp samples at ff_hot on a time step too small at reltol 1e-4 (33 to 136 us after the enable), where the decks of run R run through, so the macro keeps the switches of attempt 1 and the row stays open at 3.37 uA (best figure 1.17 uA, attempt 2).
 - With en high: amp_mv at tt is 254.18 mV before and 254.19 mV after (runs I2 and I3), the supply current is 141.44 uA at tt and did not move at ss_cold and ff_hot, and the bias starts in 1.34, 2.14 and 1.19 us as before (run I4). At the enable edge the filter now starts from 0 V, where the clear switches had held vz at 0.12 V at tt, 0.03 V at ss_cold and 0.36 V at ff_hot against the vset diode (short decks of the macro, not kept), and pk starts from vss instead of vcm - Vgs. rep, which no device holds while en is low, also starts from another level (0.88 against 0.81 V at ss_cold), and the supply detector and rdy follow 0.8 us later there (short decks, not kept). At ss_cold the envelope therefore grows about 4 us later, and amp_mv, taken from 150 us while the envelope still settles, reads 252.14 against 252.43 mV (runs I2 and I3). With the second revision's start timeout, still in the tree then, the start-up figures moved by at most 2.8 cycles and 1.8 points (run I5), and the ramp case at ff_hot, which that timeout ended, went from 25.2 to 25.9%; the third revision's start was measured after this change (README, section Results). The model bench still meets model_agreement (0.153, 0.108 and 0.488%, run I6), but its 150 us record of the macro at ss_cold now ends before the envelope has settled, so it prints the record's length (62.3 cycles) as the macro's start-up, against 45.3 cycles in run M1.
 - A 2u/0.13u follower switch let the start-up bench's cold case at tt stop with "timestep too small" at node vcm, 145 us after the enable with the oscillation settled, while the same deck ran through with a 1u or a 4u switch and with either block's change alone. The cold case is numerically fragile at that point, as it was with reltol=1e-3. The 1u switch is used.
 

@@ -58,14 +58,14 @@ Rows of the project's own:
 | start_window: start conductance x with the start latch held | 4 to 15% of Gm1 | 10.6% | 10.2% | 9.5% | met, extracted (below 4% at two points of the box, run X4) |
 | startup_watchdog: starts not ended by the release comparator | 0 | 0 of 5 | 0 of 5 | 0 of 5 | met, extracted |
 | attack_trips: fast attack trips in the settled state, 8 samples | 0 | 0 | 0 | 0 | met, extracted |
-| idle_current: supply current with en low | 1 uA | 0.10 uA | 0.004 uA | 3.37 uA | not met at ff_hot, schematic |
+| idle_current: supply current with en low | 1 uA | 0.10 uA | 0.004 uA | 3.37 uA | not met at ff_hot after three recorded attempts (best 1.17 uA, not merged, doc/failures.rst), extracted |
 | trim_plate_bias: lowest bottom plate of an off bit | -0.3 V | -0.21 V | -0.25 V | -0.10 V | met, extracted |
 | agc_reach (R3) | margin above 0 | 50.0% | 50.5% | 36.0% | met |
 | headroom (R5) | 0 mV | 11 mV worst | 34 mV worst | -65 mV (gm4 inputs), gm1 and gm2 inputs and tails short | not met |
 | r1_detector (R1), at -40, 27 and 105 C | ±4.4% | +0.6, +0.5, -0.7% | +0.1, 0.0, -1.3% | +1.3, +1.3, +0.2% | met |
 | r2_offset (R2), r1_detector's dc_shift_pct at the three temperatures | ±0.5% | 0% | 0% | 0% | met |
 
-Run R took 36.2 minutes and 245.9 CPU minutes (user and system time of the whole `.ci/run`), and run S4 39.7 minutes and 260.2 CPU minutes (section Bench times). Both exited 0 with SIGNOFF OPEN for signoff/maaratone.toml, whose failures (idle_current and headroom) are both on signoff/pending, its three faults caught, and SIGNOFF PASS for signoff/ota.toml with its fault caught, signoff/ota_agc.toml and signoff/trim_array.toml. CI runs S, S2 and S3 stopped on a time step too small with looser settings and were not landed (section Benches). Run Q, the same CI on the tree before the amp bench and the model's macro went back to reltol 1e-4, was stopped after signoff/maaratone.toml reported three amp samples and the model's macro at ss_cold stopped on a time step too small at 5e-4. Run P is `signoff run signoff/maaratone.toml` of the tree with the 875 nA boost, before the attack comparator was turned round (doc/failures.rst). Runs H, J and K are the CI runs of the second revision (doc/design_review.rst).
+Run R took 36.2 minutes and 245.9 CPU minutes (user and system time of the whole `.ci/run`), and run S4 39.7 minutes and 260.2 CPU minutes (section Bench times). Both exited 0 with SIGNOFF OPEN for signoff/maaratone.toml, whose failures (idle_current and headroom) are both on signoff/pending, its three faults caught, and SIGNOFF PASS for signoff/ota.toml with its fault caught, signoff/ota_agc.toml and signoff/trim_array.toml. CI runs S, S2 and S3 stopped on a time step too small with looser settings, and run S5 on the series switches for the idle current (doc/failures.rst); none of them is in the tree (section Benches). Run Q, the same CI on the tree before the amp bench and the model's macro went back to reltol 1e-4, was stopped after signoff/maaratone.toml reported three amp samples and the model's macro at ss_cold stopped on a time step too small at 5e-4. Run P is `signoff run signoff/maaratone.toml` of the tree with the 875 nA boost, before the attack comparator was turned round (doc/failures.rst). Runs H, J and K are the CI runs of the second revision (doc/design_review.rst).
 
 The datasheet (doc/datasheet.rst) gives the same figures with minimum, typical and maximum, the curves and the rows not met. The model's start window is run W1 (doc/model.rst).
 
