@@ -157,7 +157,7 @@ The simulator's tolerance is set per bench, by an `.options` line in the deck ov
 | loop | reltol 2e-4 | code 59 and -0.047% against -0.082% at tt, code 30 and code 28 at ss_cold and at 27 C, 1.2 V, code 93 and code 100 at ff_hot and at 27 C, 1.2 V, each within 0.071%; 3e-4 ended on code 58 (+0.24%) at tt (runs Y). ngspice drops trtol from 7 to 1 in a deck with XSPICE parts. Back at 7, with reltol 1e-4, the loop took 28% fewer time points at tt and moved the trimmed frequency by 0.06 to 0.08% (run B3), but it stopped on a time step too small at ff_hot with KLU (run B3) and at tt without it (CI run S3), so it was taken back |
 | drift | reltol 3e-4 | every figure within 0.0013 points of 1e-4 at the three corners (runs Y); a 40 ns step limit in place of 20 ns stopped a deck at every corner (run B4) |
 | thd, current | reltol 5e-4 | thd within 0.12 dB and current within 0.002 uA at 1e-3 at the corners run (runs Y); 1e-3 was not taken, because it released the start latch at the ready edge (doc/failures.rst). thd's span went from 170 to 150 us, its window from 110 us, and moved it by at most 0.09 dB (run B4 against run R) |
-| amp, startup, and every other bench | reltol 1e-4 | at 2e-4 amp moved by at most 0.04 mV and the startup figures by 1.2 cycles and 1.7 points (run B4 against run R), but CI run S stopped one amp sample and the cold case at tt and ff_hot on a time step too small. At 5e-4 about one amp sample in 24 stopped in the settled state, and two of the twelve startup decks stopped (runs B2 and B3) |
+| amp, startup, and every other bench | reltol 1e-4 | at 2e-4 amp moved by at most 0.04 mV and the startup figures by 1.2 cycles and 1.7 points (run B4, on the weak start latch of doc/failures.rst, against run R), but CI run S stopped one amp sample and the cold case at tt and ff_hot on a time step too small. At 5e-4 about one amp sample in 24 stopped in the settled state, and two of the twelve startup decks stopped (runs B2 and B3) |
 
 Runs Y are `signoff sim signoff/maaratone.toml BENCH` of commit 7dabf41, the second revision, with only the deck's `.options` line changed. Runs B1 to B4 are `signoff sim signoff/maaratone.toml BENCH...` on working trees of commit 6fe85c7: B1 ran amp and thd with amp at 2e-4, a 100 ns step limit and KLU (the amplitude read 2.1 mV low, and two amp samples and the thd deck at ff_hot stopped); B2 ran amp at 5e-4 with KLU, with and without 2 pF on vcm; B3 ran amp, thd, startup, drift, loop and model at 5e-4 with KLU, 75 fF on the start latch and the loop at trtol 7; B4 ran amp, startup, drift and thd on the start latch's weak devices, with amp and startup at 2e-4, drift at a 40 ns step limit and thd over 150 us. Every run shared the cores with other work, so their times were not compared. CI runs S, S2 and S3 are `.ci/run` on clean clones of commits e5988f9 (amp and startup at 2e-4, the weak start latch with 75 fF, the loop at trtol 7), 76d8a82 (amp and startup back at 1e-4) and 5f50f3e (the start latch of run R again); each stopped on a time step too small, as doc/failures.rst records, and S2 and S3 were ended early.
 
