@@ -165,7 +165,7 @@ Run X4: `signoff sim crossings/maaratone_crossings.toml start_x --corner tt_box,
 
 x lies inside the window at ten of the twelve points and below it at 1.08 V and 105 C at tt (2.7%) and ff (1.0%). There the PMOS loads of the ota and ota_agc cells leave saturation and the losses rise by about 8 points of Gm1 (doc/failures.rst, start conductance over the box). Both stand in signoff/pending (startup-box).
 
-Run X4 also ran the enable and ramp start cases at those points (`signoff sim crossings/maaratone_crossings.toml startup_box --corner tt_box,ff_box --at vdd=1.08 --at temp=105`, and at ss_box with `--at vdd=1.32 --at temp=-40`), on commit 565b939's circuit. Each point misses:
+Run X4 also ran the enable and ramp start cases at those points, at code 64 as in the startup bench (`signoff sim crossings/maaratone_crossings.toml startup_box --corner tt_box,ff_box --at vdd=1.08 --at temp=105`, and at ss_box with `--at vdd=1.32 --at temp=-40`), on commit 565b939's circuit. Each point misses:
 
 .. list-table::
    :header-rows: 1
@@ -191,5 +191,5 @@ Run X4 also ran the enable and ramp start cases at those points (`signoff sim cr
      - 22.6, 23.6%
      - the comparator, at 114% of the final amplitude
 
-At 1.08 V and 105 C the start grows too slowly, or not at all, for the window, and at 1.32 V and -40 C it grows 58% a cycle and the detector's lag releases it late, as in the model's window and attempt 2 of doc/failures.rst (start conductance over the box). The three points stand in signoff/pending (startup-box).
+At 1.08 V and 105 C the start grows too slowly, or not at all, for the window. At 1.32 V and -40 C it grows 58% a cycle and the detector's lag releases it late, as in the model's window and attempt 2 of doc/failures.rst (start conductance over the box). There the start overshoots at every process, 22.6 to 23.6% at ss and code 64, and more at the lower codes that a slow part trims to. The three points stand in signoff/pending (startup-box).
 

@@ -280,7 +280,7 @@ Runs named here: run R is CI (`.ci/run`) on a clean clone of commit 565b939 with
      - blocker
      - The timeout became a watchdog at three times the slowest release or more, so the comparator alone ends a normal start. The boost was set from the model's start window (x from 4% up to 15%) to an x of 9.5 to 10.7% at the three corners. A fast attack (a switched 15% damping on n2 while pk stands above att) bounds what is left.
      - benches/start_x.sp (start_window row, and make crossings at the box), startup bench (startup_overshoot, startup_settle and startup_watchdog rows), make model-window
-     - Met at the three corners: every start case released by the comparator, settling in at most 41.5 cycles with at most 11.8% overshoot, and x at 10.6, 10.2 and 9.5% (run R, extracted). Not met over the box: x is 2.7% at tt and 1.0% at ff at 1.08 V and 105 C, below the window, after three recorded attempts on the boost (run X4, doc/failures.rst). The box's enable and ramp cases miss at tt and ff at 1.08 V and 105 C (not settled, or never grown) and at ss at 1.32 V and -40 C (23.6% overshoot), run X4. The model's envelope record with the new start (run E2, doc/model.rst) settles at every point and shows overshoot over 20% at the same two points. Open item startup-box.
+     - Met at the three corners: every start case released by the comparator, settling in at most 41.5 cycles with at most 11.8% overshoot, and x at 10.6, 10.2 and 9.5% (run R, extracted). Not met over the box: x is 2.7% at tt and 1.0% at ff at 1.08 V and 105 C, below the window, after three recorded attempts on the boost (run X4, doc/failures.rst). The box's enable and ramp cases miss at tt and ff at 1.08 V and 105 C (not settled, or never grown) and at ss at 1.32 V and -40 C (22.6 to 23.6% overshoot at code 64), run X4. The model's envelope record with the new start (run E2, doc/model.rst) settles at every point and shows overshoot over 20% at the same two points. Open item startup-box.
    * - T3
      - The macro drew 8.9 to 15.8 uA with en low, through the preset diode and the integrator into the clear switches.
      - minor
@@ -311,3 +311,9 @@ Runs named here: run R is CI (`.ci/run`) on a clean clone of commit 565b939 with
      - None kept. 75 fF on q and qb, then weak cross-coupled devices with and without them, each removed the flip in short decks, but the weak devices with the capacitors stopped six of 24 amp samples on a time step too small at 1e-4 in CI, and alone stopped one of those six. The full-strength pair stays, and the benches that cross the hold edge keep the tolerances of run R, where it was not seen (amp, startup and model at 1e-4, drift at 3e-4, thd and current at 5e-4).
      - amp bench (attack_trips and the envelope's move over the window), startup bench
      - Open: runs B2 to B4, S and S2 (doc/failures.rst, start latch released at the ready edge). CI run S3 runs the pair of run R.
+   * - U2
+     - Box start cases used code 64. Slow parts trim lower and overshoot more at 1.32 V, -40 C. The kick is 15 fC, not 1 mV.
+     - minor
+     - None. Start rows met at three corners only.
+     - make crossings
+     - Open, startup-box.

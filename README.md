@@ -42,8 +42,8 @@ The figures come from run R, `.ci/run` on a clean clone of commit 565b939 with a
 | drift with the code held, 1.08 V at -40 and 105 C, 1.32 V at -40 and 105 C | ±4% | +1.6, -3.3, +2.4, -2.0% | +1.3, -2.5, +2.2, -1.1% | +1.9, -3.9, +2.7, -2.5% | met, extracted (stretch ±2% missed) |
 | amplitude, 8 mismatch samples | 225 to 275 mV | 249.8 to 260.3 mV | 248.5 to 258.5 mV | 242.1 to 253.3 mV | met, extracted |
 | THD at codes 64 and 0 | -35 dBc | -56.2, -57.3 dBc | -50.4, -51.3 dBc | -48.6, -49.2 dBc | met, extracted, run S4 (stretch -45 dBc also met) |
-| startup_settle, five cases | 100 cycles | 26.7, 30.3, 34.2, 26.4, 28.6 | 40.4, 32.7, 41.4, 41.4, 41.5 | 26.9, 20.2, 24.8, 25.3, 28.0 | met, extracted |
-| startup_overshoot, the same cases | 20% | 8.8, 11.8, 11.2, 9.9, 9.0% | 0.3, 3.7, 3.1, 2.2, 2.4% | 1.1, 0.5, 0.6, 0.9, 1.4% | met, extracted |
+| startup_settle, five cases | 100 cycles | 26.7, 30.3, 34.2, 26.4, 28.6 | 40.4, 32.7, 41.4, 41.4, 41.5 | 26.9, 20.2, 24.8, 25.3, 28.0 | met at tt, ss_cold and ff_hot, extracted; not met over the box (startup-box) |
+| startup_overshoot, the same cases | 20% | 8.8, 11.8, 11.2, 9.9, 9.0% | 0.3, 3.7, 3.1, 2.2, 2.4% | 1.1, 0.5, 0.6, 0.9, 1.4% | met at tt, ss_cold and ff_hot, extracted; not met over the box (startup-box) |
 | supply current | 200 uA | 141.1 uA | | | met, extracted |
 | model agreement: settled frequency of the model against the macro at code 64 | ±2% | +0.21% | +0.18% | +0.54% | met, model against extracted |
 | cmfb phase margin, gm1's loop and n2's loop with the ota_agc cells | 45 deg | 64.6, 65.3 | 71.6, 72.6 | 56.4, 57.8 | met, extracted |
@@ -142,11 +142,11 @@ The test command is `make check`. It builds the logic for Icarus and Verilator, 
 
 ## Benches
 
-The loop bench asserts start with en, so trim_ctrl's wait of 100 osc edges covers the amplitude's settling from the 1 mV kick, and stops 16 oscillator periods after done (an RC delay of done with a 32 us time constant and `stop when`). Its 16 MHz clock reaches only trim_ctrl, so it comes from a digital oscillator with 1 ns edges rather than from a source through a resistance. An analog clock through a bridge tripled the run time (doc/failures.rst).
+The loop bench asserts start with en, so trim_ctrl's wait of 100 osc edges covers the amplitude's settling from its kick (15 fC on each output, as in the start-up bench), and stops 16 oscillator periods after done (an RC delay of done with a 32 us time constant and `stop when`). Its 16 MHz clock reaches only trim_ctrl, so it comes from a digital oscillator with 1 ns edges rather than from a source through a resistance. An analog clock through a bridge tripled the run time (doc/failures.rst).
 
 ngspice prints "XSPICE time is behind vtime" a few times in each loop run, each within 25 ns of a code change or of done. d_cosim advances trim_ctrl only when ngspice has solved a step and cuts the step to 33 ps after an output change, so ngspice can retry a step that ends before the logic's time. The logic has already clocked the edge that changed its output, and its output is scheduled at its own time plus the 100 ps delay, so the code reaches the arrays on time. A replayed clk edge carries the value the logic already holds and is ignored. A count could only move if an osc edge fell inside the retried span, which lasts at most about 22 ns, while the osc edge that ends a count lies two synchroniser cycles (about 125 ns) before the code change it causes. This was read from d_cosim's source (imr/ngspice) and checked in two loop runs at tt that both ended on code 73, the code the drift bench finds by simulating codes directly on the schematic.
 
-The start-up bench runs five cases in four decks: the enable edge followed, after 100 us low, by the re-enable; a 100 us supply ramp with en high; en falling for 5 us during growth (at 32 us, when the envelope is still growing at every corner); and an enable after 1 ms with the bias off. The 1 mV differential kick lands 12 us after each enable edge, once the core is biased, and settling is still counted in cycles from the edge. The ramp case kicks every 10 us from 70 to 100 us and at 107 us, because noise starts the growth as soon as the core has gain, which on the ramp comes at a different time at each corner; it counts settling from the supply at 95%. Each case is judged over 160 us, at least 67 cycles, and a case that has not settled by the end of its window reads 1000 cycles, so a short window can never pass for a settled one. Cut at 160 and at 213 us, the same records of the enable case read the same figures within 0.3 cycles and 0.3% at the three corners (the startup bench on the tree of the 875 nA boost). For each case the bench prints whether the release comparator ended the start (watchdog_starts is 0) or not.
+The start-up bench runs five cases in four decks: the enable edge followed, after 100 us low, by the re-enable; a 100 us supply ramp with en high; en falling for 5 us during growth (at 32 us, when the envelope is still growing at every corner); and an enable after 1 ms with the bias off. A differential kick of 15 fC on each output, larger than the specification's 1 mV, lands 12 us after each enable edge, once the core is biased, and settling is still counted in cycles from the edge. The ramp case kicks every 10 us from 70 to 100 us and at 107 us, because noise starts the growth as soon as the core has gain, which on the ramp comes at a different time at each corner; it counts settling from the supply at 95%. Each case is judged over 160 us, at least 67 cycles, and a case that has not settled by the end of its window reads 1000 cycles, so a short window can never pass for a settled one. Cut at 160 and at 213 us, the same records of the enable case read the same figures within 0.3 cycles and 0.3% at the three corners (the startup bench on the tree of the 875 nA boost). For each case the bench prints whether the release comparator ended the start (watchdog_starts is 0) or not.
 
 The amp, thd, current and drift benches measure the settled state, not the start. Their kick is 0.58 pC, 29 us after the enable edge, after the detector's ready timer at every point of the box, and sets n2 about 250 mV apart. pk passes rel within a cycle and the integrator takes over near the settled amplitude. amp and thd print how far the envelope moves over their window (a straight line through the period amplitudes) and give no figure where it moves more than 2.5 mV, a tenth of the amplitude row's tolerance; drift gives no figure where the frequencies of the two halves of its window differ by more than 0.4%, a tenth of its row's tolerance. amp also counts the fast attack's trips over its window.
 
