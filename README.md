@@ -179,7 +179,7 @@ Minutes of each bench in CI run S4, from the first to the last file of each run 
 | current | 1 | 2.4 | 2.4 | 5e-4 |
 | start_x, idle, r3_reach, r5_headroom, r7_trim_leak, bias, cmfb | 21 | 2.1 | 0.3 | 1e-4 |
 
-signoff/maaratone.toml's benches took 31.4 minutes and its three faults 7.0 minutes; the drawn cells' configurations, the layout, the logic builds and the pytest tests took the rest. The whole run S4 (commit ba92d2e) took 39.7 minutes and 260.2 CPU minutes (user and system time), against 36.2 minutes and 245.9 CPU minutes in run R, whose decks it repeats but for thd's shorter span. The same decks measured 14 CPU minutes more in run S4 than in run R, and run S6, on commit 89f03fd, took 39.9 minutes and 270.2 CPU minutes with them, so the figure moves by up to 10% with what else the machine runs. It is over the 180 CPU minutes that a 2-core CI machine allows within its 120 minutes and over 25 minutes on 8 cores, and the item stands in signoff/pending (ci-time) after three recorded attempts: the tolerance per bench and the shorter spans of run R, the looser settings of runs B1 to B4, and CI runs S to S3 (section Benches, doc/failures.rst). Each loosening that would have cut the loop or the amp runs, which are half of the time, stopped some deck on a time step too small. The loop's slowest run took 13.6 minutes on the shared cores, against 12.
+signoff/maaratone.toml's benches took 31.4 minutes and its three faults 7.0 minutes; the drawn cells' configurations, the layout, the logic builds and the pytest tests took the rest. The whole run S4 (commit ba92d2e) took 39.7 minutes and 260.2 CPU minutes (user and system time), against 36.2 minutes and 245.9 CPU minutes in run R, whose decks it repeats but for thd's shorter span. The same decks measured 14 CPU minutes more in run S4 than in run R, and run S6, on commit 89f03fd, took 39.9 minutes and 270.2 CPU minutes with them, so the figure moves by up to 10% with what else the machine runs. Run S7, the same CI on commit c3c5678 (documents changed only), exited 0 with every figure and verdict of run S4 but took 75.5 minutes and 538.5 CPU minutes, with each bench 1.7 to 2.3 times its minutes of run S4 (loop 157.2, amp 124.3, thd 55.6 minutes in all). With the decks and figures unchanged, the doubling is taken to be the machine's, whose speed was not measured on its own. It is over the 180 CPU minutes that a 2-core CI machine allows within its 120 minutes and over 25 minutes on 8 cores, and the item stands in signoff/pending (ci-time) after three recorded attempts: the tolerance per bench and the shorter spans of run R, the looser settings of runs B1 to B4, and CI runs S to S3 (section Benches, doc/failures.rst). Each loosening that would have cut the loop or the amp runs, which are half of the time, stopped some deck on a time step too small. The loop's slowest run took 13.6 minutes on the shared cores, against 12.
 
 ## Open items
 
